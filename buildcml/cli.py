@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
 from buildcml.errors import BuildError
 from buildcml.stick.parse import StickError
@@ -29,6 +31,105 @@ def _lef(args):
 def _lvs(args):
     from buildcml import lvs
     return lvs.run(args.cell, gds_dir=args.gds, netlist_dir=args.netlists)
+
+
+# ---------------------------------------------------------------------------
+# sim
+# ---------------------------------------------------------------------------
+
+DELAY_ROWS = (
+    ("Y rise",            "Y_rise"),
+    ("Y fall",            "Y_fall"),
+    ("Y_N rise",          "Y_N_rise"),
+    ("Y_N fall",          "Y_N_fall"),
+    ("differential rise", "diff_rise"),
+    ("differential fall", "diff_fall"),
+    ("worst single-ended", None),
+)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def print_table(cell, corner, figures, netlist_path, extracted):
+    print(f"{cell} stage bench at {corner.name}: VCC {corner.vcc:.3f} V, {corner.temp:g} C")
+    print(f"netlist {netlist_path}" if extracted else "schematic only")
+    print()
+    print(f"{'delay (ps)':24s} {'schematic':>10s} {'extracted':>10s}")
+    for fanout in (1, 2):
+        for label, key in DELAY_ROWS:
+            suffix = f"_{key}_ps" if key else "_ps"
+            drawn = figures[f"fo{fanout}_schematic{suffix}"]
+            laid = figures.get(f"fo{fanout}{suffix}")
+            laid_text = f"{laid:10.3f}" if laid is not None else f"{'':>10s}"
+            print(f"FO{fanout} {label:20s} {drawn:10.3f} {laid_text}")
+        if extracted:
+            print(f"FO{fanout} {'ratio':20s} {'':>10s} {figures[f'fo{fanout}_ratio']:10.3f}")
+    print()
+    print(f"swing {figures['swing_min_mV']:.1f} to {figures['swing_max_mV']:.1f} mV, "
+          f"tail VBC up to {figures['tail_vbc_max_mV']:.1f} mV, VCE down to {figures['tail_vce_min_mV']:.1f} mV")
+    if not extracted:
+        return
+
+    print()
+    print(f"{'stage path':24s} {'value':>10s}")
+    for key, label in (("wiring_Y_fF", "wiring Y, fF"), ("wiring_Y_N_fF", "wiring Y_N, fF"),
+                       ("pair_mismatch_pct", "pair mismatch, %"), ("join_um", "joining wire, um"),
+                       ("pin_load_ohm", "pin to load, ohm"), ("re_series_ohm", "series with RE, ohm")):
+        print(f"{label:24s} {figures[key]:10.3f}")
+
+
+def pin_net_table(extracted_path):
+    from buildcml import parasitics
+    netlist = parasitics.read_extracted(extracted_path)
+    partners = {"A": "A_N", "A_N": "A", "Y": "Y_N", "Y_N": "Y"}
+    print()
+    print(f"{'pin net':10s} {'wiring fF':>10s} {'to load ohm':>12s}")
+    for pin, partner in partners.items():
+        farads = parasitics.wiring_capacitance(netlist, pin, partner=partner)
+        load = parasitics.load_path_resistance(netlist, pin)[1] if pin.startswith("Y") else None
+        load_text = f"{load:12.3f}" if load is not None else f"{'':>12s}"
+        print(f"{pin:10s} {farads * 1e15:10.3f} {load_text}")
+
+
+def _sim(args):
+    from buildcml import fanout, kit
+
+    schematic = Path(args.netlists) / f"{args.cell}.spice"
+    macro = Path(args.lef) / f"{args.cell}.lef"
+    if args.signoff:
+        try:
+            extracted = Path(os.environ["SIGNOFF_NETLIST"])
+            header = fanout.signoff_header(os.environ["SIGNOFF_HEADER"])
+            run_root = Path(os.environ["SIGNOFF_DIR"]) / "stage"
+        except KeyError as missing:
+            raise BuildError(f"--signoff needs {missing.args[0]} in the environment") from None
+        figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root)
+        print_figures(figures)
+        return 0
+
+    corner = kit.corner(args.corner)
+    if args.temp is not None or args.vcc is not None:
+        corner = kit.Corner(f"{corner.name}*", args.vcc if args.vcc is not None else corner.vcc,
+                            args.temp if args.temp is not None else corner.temp, corner.hbt, corner.res, corner.cap)
+    header = fanout.corner_header(args.corner, temp=corner.temp, vcc=corner.vcc)
+    folder = corner.name if corner.name == args.corner else f"{args.corner}_{corner.temp:g}C_{corner.vcc:g}V"
+    run_root = Path("build/sim") / args.cell / folder
+
+    if args.pex == "klayout-pex":
+        raise BuildError("--pex klayout-pex is not built yet; use signoff or none")
+    if args.pex == "none":
+        figures = fanout.schematic_bench(args.cell, schematic, header, run_root)
+        print_table(args.cell, corner, figures, schematic, extracted=False)
+        return 0
+
+    extracted = Path(args.netlist) if args.netlist else fanout.extract(args.cell, args.config, run_root)
+    figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root)
+    print_table(args.cell, corner, figures, extracted, extracted=True)
+    pin_net_table(extracted)
+    return 0
 
 
 def main(argv=None):
@@ -57,6 +158,20 @@ def main(argv=None):
     lvs.add_argument("--gds", default="build/gds")
     lvs.add_argument("--netlists", default="netlists")
     lvs.set_defaults(run=_lvs)
+
+    sim = commands.add_parser("sim", help="FO1 and FO2 stage bench on the extracted or schematic netlist")
+    sim.add_argument("cell")
+    sim.add_argument("--corner", default="typ")
+    sim.add_argument("--pex", choices=("signoff", "none", "klayout-pex"), default="signoff")
+    sim.add_argument("--netlist", help="an extracted netlist to use instead of running signoff extract")
+    sim.add_argument("--config", default="signoff/cml.toml")
+    sim.add_argument("--netlists", default="build/netlists")
+    sim.add_argument("--lef", default="build/lef")
+    sim.add_argument("--temp", type=float, help="ambient temperature in C, instead of the corner's")
+    sim.add_argument("--vcc", type=float, help="supply in V, instead of the corner's")
+    sim.add_argument("--signoff", action="store_true",
+                     help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
+    sim.set_defaults(run=_sim)
 
     args = parser.parse_args(argv)
     try:

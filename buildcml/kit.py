@@ -41,6 +41,10 @@ def model_dir(name=KIT_NAME):
     return kit_dir(name) / "libs.tech" / "ngspice" / "models"
 
 
+def tech_lef(name=KIT_NAME):
+    return kit_dir(name) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+
 # ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
@@ -65,9 +69,9 @@ class Corner:
 
 # name                  VCC     temp   hbt     res     cap
 CORNERS = {
-    "typ":  Corner("typ",  3.800, 27,    "typ",  "typ",  "typ"),
-    "slow": Corner("slow", 3.686, 100,   "wcs",  "wcs",  "wcs"),
-    "fast": Corner("fast", 3.914, 0,     "bcs",  "bcs",  "bcs"),
+    "typ":  Corner("typ",  3.950, 27,    "typ",  "typ",  "typ"),
+    "slow": Corner("slow", 3.871, 100,   "wcs",  "wcs",  "wcs"),
+    "fast": Corner("fast", 4.029, 0,     "bcs",  "bcs",  "bcs"),
 }
 
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -181,3 +182,87 @@ def write_all(cells, gds_dir="build/gds", out_dir="lef", netlist_dir="netlists")
             if not path.exists():
                 raise BuildError(f"{path} does not exist")
         write_cell(gds, name, schematic, out / f"{name}.lef")
+
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Macro:
+    name: str
+    size: tuple
+    pins: dict
+
+
+def read_rect(words, where):
+    if len(words) != 6 or words[-1] != ";":
+        raise BuildError(f"{where}: garbled RECT: {' '.join(words)}")
+    try:
+        return tuple(float(word) for word in words[1:5])
+    except ValueError:
+        raise BuildError(f"{where}: garbled RECT: {' '.join(words)}") from None
+
+
+def read_macro(path):
+    """Name, size and pin rectangles of the one MACRO in a LEF written by write_cell."""
+    source = Path(path)
+    if not source.is_file():
+        raise BuildError(f"{path}: no such file")
+
+    name = size = pin = layer = None
+    closed = False
+    pins = {}
+    for line_number, line in enumerate(source.read_text().splitlines(), start=1):
+        where = f"{path}:{line_number}"
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        keyword = words[0]
+
+        if keyword == "MACRO":
+            if name:
+                raise BuildError(f"{where}: second MACRO, only one is read")
+            if len(words) != 2:
+                raise BuildError(f"{where}: garbled MACRO line")
+            name = words[1]
+        elif name is None or closed:
+            continue
+        elif keyword == "SIZE":
+            try:
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                    raise ValueError
+                size = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise BuildError(f"{where}: garbled SIZE: {line.strip()}") from None
+        elif keyword == "PIN":
+            if pin or len(words) != 2 or words[1] in pins:
+                raise BuildError(f"{where}: unexpected PIN line: {line.strip()}")
+            pin, layer = words[1], None
+            pins[pin] = []
+        elif keyword == "LAYER":
+            layer = words[1] if len(words) == 3 and words[2] == ";" else None
+            if layer is None:
+                raise BuildError(f"{where}: garbled LAYER line: {line.strip()}")
+        elif keyword == "RECT":
+            box = read_rect(words, where)
+            if pin:
+                if layer is None:
+                    raise BuildError(f"{where}: RECT of pin {pin} with no LAYER")
+                pins[pin].append((layer, *box))
+        elif keyword == "END" and pin and words[1:] == [pin]:
+            if not pins[pin]:
+                raise BuildError(f"{where}: pin {pin} has no RECT")
+            pin = layer = None
+        elif keyword == "END" and words[1:] == [name]:
+            if pin:
+                raise BuildError(f"{where}: MACRO {name} ends inside PIN {pin}")
+            closed = True
+
+    if name is None:
+        raise BuildError(f"{path}: no MACRO")
+    if not closed:
+        raise BuildError(f"{path}: MACRO {name} has no END {name}")
+    if size is None:
+        raise BuildError(f"{path}: MACRO {name} has no SIZE")
+    return Macro(name, size, {key: tuple(value) for key, value in pins.items()})

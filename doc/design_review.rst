@@ -77,10 +77,10 @@ The findings, their fixes and the check that covers each are the following.
        have a lower VBE. At bcs, 125 °C and 4.02 V the three-level tail
        reaches 1.42 to 1.46 V against 1.40 V.
      - medium
-     - VCC is 3.80 V ±3%, the ambient range is 0 to 100 °C and the followers
-       run at 1.0 mA. The headroom table was simulated again with these
-       values (sections 2 and 2.1).
-     - vce_max and vbc_max rows at 0 and 100 °C and at 3.686 and 3.914 V
+     - VCC was set to 3.80 V ±3%, the ambient range to 0 to 100 °C and the
+       followers to 1.0 mA, and the headroom table was simulated again
+       (sections 2 and 2.1). DR2-1 later moved VCC to 3.95 V ±2%.
+     - vce_max and vbc_max rows at 0 and 100 °C and at 3.871 and 4.029 V
        (pending: ``cml:spec:vce_max``, ``cml:spec:vbc_max``)
    * - DR-5
      - A row holding the absolute tail current to ±10% cannot pass. The
@@ -223,7 +223,7 @@ which is not drawn, and was not simulated.
      - Fix
      - Status
    * - Case 1, cml_obuf into a grounded 50 Ω instrument
-     - VCC is +3.8 V and VEE is 0 V, and the return of the outside 50 Ω load
+     - VCC is +3.95 V and VEE is 0 V, and the return of the outside 50 Ω load
        was not stated. A normal instrument is grounded. The on-chip 50 Ω and
        the instrument would divide the output to about 1.9 V. The level-1
        common-base device, with its base at VCC, then forward-biases its
@@ -366,3 +366,148 @@ PCell drawn in KLayout. The faults and what was done are listed below, and
        puts a TopVia1 cut at least 0.535 µm from it.
      - reader test of stacks past the edge limit (``tests/test_stick.py``)
        and signoff's drc check
+
+--------------------------------
+6. Review of the first layout
+--------------------------------
+
+The first drawing of cml_buf_x1 was compared with its schematic in a
+17-stage ring of the netlist that ``signoff extract`` writes. Two faults of
+the layout and of the extraction setting were shown, and both changed the
+plan (*buildcml architecture*, sections 4 and 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - The layout costs 40% of the stage delay. The ring of the C-only
+       extracted buffer runs at 3.105 ps a stage against 2.217 ps for the
+       schematic. Both output wires cross the 24.0 µm cell side by side on
+       Metal3 to pins at the right edge (Y_N 3.50 fF, Y 2.67 fF, 1.2 fF of it
+       between the two), and A_N crosses back (1.86 fF against 0.96 fF on A).
+     - high
+     - Every cell is held to a delay ratio: the FO1 delay of the extracted
+       cell with the wire that joins it to the next cell, over the
+       schematic's, at most 1.25 at typ. The wiring of the whole stage path
+       is printed beside it.
+     - the stage bench and its ``delay_ratio`` row in ``signoff/cml.toml``,
+       and the comparison with the Elmore estimate in
+       ``tests/test_fanout.py``
+   * - FL-2
+     - The C-only extraction hides the resistance in the load path. With
+       ``parasitics = "rc"`` signoff shows about 35 Ω between each output pin
+       and its load resistor and about 9 Ω in series with each 20 Ω RE. A
+       ring of that netlist swings 373 mV, over the 0.36 V swing_max row,
+       where the C-only netlist swings 315 mV.
+     - high
+     - The library is extracted with ``parasitics = "rc"``. The budget holds
+       the pin-to-load resistance to 10 Ω and the resistance in series with
+       each RE to 2 Ω.
+     - the ``pin_load`` and ``re_series`` rows of the stage bench, and the
+       swing rows (pending: ``cml:spec:swing_min``, ``cml:spec:swing_max``)
+
+-------------------------------------------------
+7. Review of the changes after the first layout
+-------------------------------------------------
+
+One reviewer who had no part in the plan read the requirements and the plan
+as changed after the first layout, and worked the cases below with the kit's
+models. All four were fixed in the plan before the buffer was redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR2-1
+     - Every tail saturates at an input crossing. While both bases of a pair
+       sit at mid-swing the emitter node falls by about 0.12 V, and the tail
+       collector follows through the pad diodes. On the cml_buf_x1 schematic
+       at wcs, 0 °C and 3.686 V the settled tail VBC is 0.34 V but peaks at
+       0.45 to 0.50 V against the 0.40 V row.
+     - high
+     - VCC is 3.95 V ±2% (3.871 to 4.029 V). The locked corners and
+       conditions moved with the supply and no limit changed.
+     - ``buildcml sim cml_buf_x1 --pex none --corner slow --temp 0
+       --vcc 3.871`` prints the tail VBC peak over the FO1 run (section 8),
+       and the vbc_max row judges every cell (pending: ``cml:spec:vbc_max``)
+   * - DR2-2
+     - Behind a DC block the on-chip 50 Ω of cml_obuf carries the whole
+       8 mA, so the low output sits 0.40 V below VCC, where the base of the
+       level-1 common-base device sits. Its VBC reaches 0.40 V (0.43 V at
+       V_RT = 0.27 V). A large blocking capacitor rings to 0.58 V in the
+       first picoseconds, and one charged at a static vector holds that
+       vector's levels.
+     - high
+     - The level-1 common-base bases sit about 0.2 V below VCC, and the
+       bench's DC block is a source set to the operating-point voltage with
+       the inputs balanced.
+     - headroom and obuf_swing benches on cml_obuf (pending:
+       ``buildcml:cell:cml_obuf``, ``buildcml:case:obuf_grounded_load``)
+   * - DR2-3
+     - The first capacitance budget (2.0 fF on an output and 1.5 fF on an
+       input) gives 2.747 ps in the schematic ring, a ratio of 1.24 against
+       the 1.15 it was meant to hold.
+     - medium
+     - The budget is one figure for the whole stage node, 3.7 fF, set from
+       about 0.15 ps a femtofarad, and the ratio row is 1.25.
+     - the ``stage_wiring`` and ``delay_ratio`` rows of the stage bench
+   * - DR2-4
+     - In an abutted row the path from one collector to the next base is one
+       cell width (24.0 µm for the first buffer) wherever the pins sit, so a
+       pin moved inside only moves wire into the route. 24 µm of Metal3 adds
+       2.2 to 4.4 fF a node, and a cell that meets a budget on its own
+       wiring shows a Liberty delay 12% to 21% below the routed ring.
+     - medium
+     - The FO1 bench joins the cells through the pin-to-pin Metal3 wire of
+       the abutted row, taken from the cell's LEF and the technology LEF.
+       The Liberty delay will be compared with the ring at the pin
+       capacitance plus the ring's route capacitance.
+     - ``tests/test_fanout.py`` (joining wire against a hand value) and the
+       Liberty against ring comparison (pending:
+       ``buildcml:bench:liberty_ring``)
+
+-----------------------------------
+8. Supply check on the buffer
+-----------------------------------
+
+The fix of DR2-1 was checked on the cml_buf_x1 schematic with the FO1 stage
+bench (driver, cell and load, VB from a 1.5 mA replica, 10 ps input edges).
+The tail VBC and VCE below are the largest and least over the whole run, so
+they include every input crossing. The runs were made with
+``buildcml sim cml_buf_x1 --pex none`` and the corner and supply given in the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - Tail VBC, largest
+     - Tail VCE, least
+     - Swing
+   * - wcs, 0 °C, 3.871 V (``--corner slow --temp 0 --vcc 3.871``)
+     - 0.306 V
+     - 0.638 V
+     - 317 mV
+   * - wcs, 0 °C, 3.686 V, the old low end (``--vcc 3.686``)
+     - 0.487 V
+     - 0.458 V
+     - 315 mV
+   * - typ, 27 °C, 3.950 V (``--corner typ``)
+     - 0.048 V
+     - 0.854 V
+     - 298 mV
+
+At the new low end the tail keeps 0.09 V to the 0.40 V row, and at the old one
+it breaks the row by 0.09 V.

@@ -23,7 +23,7 @@ def test_kit_paths_exist():
 
 
 def test_corners_follow_the_specification():
-    assert kit.corner("slow").vcc == 3.686 and kit.corner("slow").temp == 100
+    assert kit.corner("slow").vcc == 3.871 and kit.corner("slow").temp == 100
     assert kit.corner("fast").hbt == "bcs"
     with pytest.raises(kit.KitError, match="unknown corner"):
         kit.corner("nocorner")

@@ -91,10 +91,10 @@ def test_cell_switches(written, tmp_path, high, sign):
     circuit = "\n".join([
         f".include {written}",
         "Xdut a a_n y y_n vb vcc 0 cml_buf_x1",
-        "Vcc vcc 0 3.8",
+        "Vcc vcc 0 3.95",
         "Vb vb 0 1.15",
-        f"V{high} {high} 0 3.8",
-        f"V{low} {low} 0 3.5",
+        f"V{high} {high} 0 3.95",
+        f"V{low} {low} 0 3.65",
     ])
     control = "\n".join([
         "op",

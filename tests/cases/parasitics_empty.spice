@@ -1,0 +1,4 @@
+* fault, hand-written in the form of signoff's extraction
+* ---------------------------------------------------------------------------
+* parasitics_empty.spice      Comments only
+* ---------------------------------------------------------------------------

@@ -1,0 +1,8 @@
+* fault, hand-written in the form of signoff's extraction
+* ---------------------------------------------------------------------------
+* parasitics_negative.spice   Wiring resistor of negative ohms
+* ---------------------------------------------------------------------------
+.subckt fault A A_N Y Y_N VCC VEE
+Rw0 Y Y__via 3
+Rw1 Y__via Y__load -2.5
+.ends fault
