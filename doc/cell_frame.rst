@@ -13,8 +13,9 @@ Rows are flipped in turn, so two rows share each rail. The numbers below are
 held in ``buildcml/frame.py``, which the stick compiler and the LEF writer
 read. All figures are in micrometres, with y = 0 at the VEE edge of an
 unflipped cell. The frame was changed from the starting plan while the first
-two cells were drawn, and the changes were reviewed as recorded in
-``doc/design_review.rst``, section 5.
+two cells were drawn, and again when cml_buf_x1 was redrawn to its stage-path
+budget (pin rows and device pitch). Both changes were reviewed as recorded in
+``doc/design_review.rst``, sections 5 and 9.
 
 1. Site
 =======
@@ -120,10 +121,35 @@ pin off the pin grid and a cap_cmim plate outside its window (section 8).
 ==============
 
 Signal pins are Metal2 rectangles 0.20 wide and 1.26 tall, centred on the
-0.48 grid at x = 0.24 + 0.48 k, and labelled on Metal2 in the top cell. The
-two wires of a pair sit on adjacent tracks, inputs at the left edge and
-outputs at the right. A via onto a pin uses a 0.29 wide pad, so that a pad on
-one track keeps 0.235 from the pin on the next.
+0.48 grid at x = 0.24 + 0.48 k, and labelled on Metal2 in the top cell.
+Inputs sit on the left edge track and outputs on the right edge track, and
+the further inputs of a gate take the next tracks inward. The pins of a
+level-1 pair sit in two rows, as in the table below, so that an output meets
+the input it drives in the next abutted cell across 1.44 of Metal2 and the
+stage path needs no route of its own. In a flipped row the rows are mirrored
+with the cell.
+
+=====================  ===========  ======================================
+Item                   Value        Note
+=====================  ===========  ======================================
+Input track            x = 0.72     first track inside the 0.155 keep-out
+Output track           x = W − 0.72 W is the cell width
+True pin row           y = 14.50    A, B, Y
+Complement pin row     y = 5.81     A_N, B_N, Y_N
+Joining wire           1.44         output pin to the next cell's input
+=====================  ===========  ======================================
+
+A via onto a pin uses a 0.29 wide pad, so that a pad on one track keeps 0.235
+from the pin on the next.
+
+7a. Device pitch
+================
+
+Neighbouring npn13G2 may share their substrate ring, which the kit's DRC and
+LVS accept. Columns of npn13G2 are then 5.60 apart, and an R0 device sits
+5.56 above an M0 device. Any closer puts one ring inside the other device's
+TRANS opening. The resistors keep the kit's spacings to the devices: an rppd
+SalBlock 0.90 from any TRANS and every EXTBlock 0.31 from pSD.
 
 8. Keep-outs
 ============

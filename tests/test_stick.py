@@ -257,3 +257,24 @@ def test_drawer_refuses(tmp_path, name, marker, words):
     assert str(caught.value).startswith(prefix(path, marker))
     assert words in str(caught.value)
     assert not (tmp_path / "gds" / f"{path.stem}.gds").exists()
+
+
+# ---------------------------------------------------------------------------
+# Turned devices
+# ---------------------------------------------------------------------------
+
+def test_turned_devices_keep_their_terminals(tmp_path):
+    # The collector of the mirrored npn13G2 lies below its emitter and the
+    # turned rppd has its heads left and right; the wires of the case reach
+    # them only there, so a terminal taken from the unturned PCell would
+    # short or open.
+    import klayout.db as db
+
+    gds = build(CASES / "stick_rotated.stick", **folders(tmp_path))
+    layout = db.Layout()
+    layout.read(str(gds))
+    placed = {}
+    for instance in layout.top_cell().each_inst():
+        placed[instance.cell.basic_name()] = instance.dcplx_trans
+    assert placed["npn13G2"].is_mirror() and placed["npn13G2"].angle == 0
+    assert not placed["rppd"].is_mirror() and placed["rppd"].angle == 90

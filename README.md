@@ -23,7 +23,7 @@ The supply and levels below hold for every cell.
 
 | Quantity             | Value                         |
 |----------------------|-------------------------------|
-| VCC                  | 3.80 V ±3%                    |
+| VCC                  | 3.95 V ±2% (3.871 to 4.029 V) |
 | VEE                  | 0 V (substrate)               |
 | Logic swing          | 300 mV single-ended (I·RL)    |
 | Tail current, x1     | 1.5 mA                        |
@@ -39,7 +39,7 @@ of the core are listed in `signoff/pending` until they are drawn.
 
 | Cell        | Function                      | Width × height (µm) | Area (µm²) | Devices |
 |-------------|-------------------------------|---------------------|------------|---------|
-| cml_buf_x1  | Y = A, Y_N = !A (buffer and inverter) | 24.00 × 18.90 | 453.6 | 5 npn13G2, 3 rppd, 2 rsil, 1 cap_cmim |
+| cml_buf_x1  | Y = A, Y_N = !A (buffer and inverter) | 18.24 × 18.90 | 344.7 | 5 npn13G2, 3 rppd, 2 rsil, 1 cap_cmim |
 | cml_tap     | ptap1 tie to VEE, strap landing | 8.64 × 18.90      | 163.3      | none    |
 
 Pins follow the kit's names with an _N partner for each pair, as in the table
@@ -47,14 +47,31 @@ below.
 
 | Pin       | Direction | Layer   | Note                                 |
 |-----------|-----------|---------|--------------------------------------|
-| A, A_N    | input     | Metal2  | CML level, VCC to VCC − 0.3 V        |
-| Y, Y_N    | output    | Metal2  | Y follows A                          |
+| A, A_N    | input     | Metal2  | CML level, VCC to VCC − 0.3 V; left edge track, A at y = 14.50 µm, A_N at 5.81 µm |
+| Y, Y_N    | output    | Metal2  | Y follows A; right edge track, Y at y = 14.50 µm, Y_N at 5.81 µm |
 | VB        | supply    | Metal3  | bias rail, 1.26 µm at y = 3.41 µm    |
 | VCC       | supply    | Metal1, TopMetal1 | top rail                   |
 | VEE       | supply    | Metal1, TopMetal1 | bottom rail, substrate     |
 
+The stage-path figures of cml_buf_x1 follow. They are those of the `stage`
+bench in `signoff run signoff/cml.toml` at typ (3.950 V, 27 °C), on the
+netlist that `signoff extract` writes with wiring R and C, and the bench is
+described in `doc/stage_bench.rst`.
+
+| Figure                                   | cml_buf_x1 | Budget   |
+|------------------------------------------|------------|----------|
+| FO1 stage delay, extracted / schematic   | 3.015 / 2.427 ps | |
+| FO1 delay ratio                          | 1.242      | ≤ 1.25   |
+| FO2 stage delay, extracted / schematic   | 4.122 / 3.890 ps | |
+| Wiring on a stage node, Y / Y_N          | 3.690 / 3.688 fF | ≤ 3.7 fF |
+| Difference between the two nodes         | 0.08%      | ≤ 10%    |
+| Pin to load resistor, Y / Y_N            | 7.78 / 7.77 Ω | ≤ 10 Ω |
+| In series with RE, worse of the two      | 9.13 Ω     | ≤ 2 Ω, not met |
+| Output swing, FO1                        | 297 to 299 mV |       |
+
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
-`doc/stick.rst` and the design review in `doc/design_review.rst`.
+`doc/stick.rst`, the stage bench in `doc/stage_bench.rst` and the design
+review in `doc/design_review.rst`.
 
 ## 3. Set-up and use
 
@@ -83,6 +100,7 @@ The `buildcml` command holds the steps.
 | `buildcml netlist cml_buf_x1`             | `netlists/cml_buf_x1.spice` from the Hdl21 module |
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
+| `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic |
 
 In Python, `from buildcml.cells import cml_buf_x1` gives a function that
 returns the Hdl21 module. Its keywords are `tail_current`, `load_resistance`,
