@@ -208,6 +208,16 @@ def delay_figures(prefix, result):
     return figures
 
 
+def operating_figures(result):
+    low, high = result.delays.swing_range()
+    return {
+        "swing_min_mV":    low * 1e3,
+        "swing_max_mV":    high * 1e3,
+        "tail_vbc_max_mV": result.tail_vbc_max * 1e3,
+        "tail_vce_min_mV": result.tail_vce_min * 1e3,
+    }
+
+
 def delay_ratio(laid, drawn):
     """Worst extracted stage delay over the worst schematic one."""
     return laid.worst()[1] / drawn.worst()[1]
@@ -230,10 +240,7 @@ def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_ro
         figures.update(delay_figures(f"fo{fanout}_schematic", drawn))
         figures[f"fo{fanout}_ratio"] = delay_ratio(laid.delays, drawn.delays)
 
-    first = results[("extracted", 1)]
-    figures["swing_min_mV"], figures["swing_max_mV"] = (value * 1e3 for value in first.delays.swing_range())
-    figures["tail_vbc_max_mV"] = first.tail_vbc_max * 1e3
-    figures["tail_vce_min_mV"] = first.tail_vce_min * 1e3
+    figures.update(operating_figures(results[("extracted", 1)]))
 
     netlist = parasitics.read_extracted(extracted)
     figures.update(parasitics.stage_figures(netlist, netlist, macro, tech_lef))
@@ -251,10 +258,7 @@ def schematic_bench(cell, schematic, header, run_root):
     figures = {}
     for fanout in FANOUTS:
         figures.update(delay_figures(f"fo{fanout}_schematic", results[("schematic", fanout)]))
-    first = results[("schematic", 1)]
-    figures["swing_min_mV"], figures["swing_max_mV"] = (value * 1e3 for value in first.delays.swing_range())
-    figures["tail_vbc_max_mV"] = first.tail_vbc_max * 1e3
-    figures["tail_vce_min_mV"] = first.tail_vce_min * 1e3
+    figures.update(operating_figures(results[("schematic", 1)]))
     return figures
 
 
@@ -265,6 +269,8 @@ def schematic_bench(cell, schematic, header, run_root):
 def extract(cell, config, run_root):
     """The netlist that signoff extract writes for one cell."""
     folder = Path(run_root)
+    path = folder / "extracted" / f"{cell}.spice"
+    path.unlink(missing_ok=True)
     command = ["signoff", "extract", str(config), cell, "--to", str(folder / "extracted"),
                "--out", str(folder / "signoff")]
     try:
@@ -273,7 +279,6 @@ def extract(cell, config, run_root):
         raise BuildError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise BuildError(f"signoff extract ran past {TIME_LIMIT} s on {cell}") from None
-    path = folder / "extracted" / f"{cell}.spice"
     if done.returncode != 0 or not path.is_file():
         detail = (done.stdout + done.stderr).strip()[-2000:]
         raise BuildError(f"signoff extract failed on {cell} (exit {done.returncode}):\n{detail}")
