@@ -107,19 +107,24 @@ class Subckt:
 PARAM = re.compile(r"^(\w+)=('?)([^'\s]+)\2$")
 
 
-def statements(text):
+def numbered_statements(text):
+    """Statements with continuation lines joined, each with its first line number."""
     joined = []
-    for line in text.splitlines():
+    for line_number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
             if not joined:
-                raise BuildError(f"continuation line with nothing to continue: {stripped}")
-            joined[-1] += " " + stripped[1:].strip()
+                raise BuildError(f"line {line_number}: continuation line with nothing to continue: {stripped}")
+            joined[-1][1] += " " + stripped[1:].strip()
         else:
-            joined.append(stripped)
+            joined.append([line_number, stripped])
     return joined
+
+
+def statements(text):
+    return [statement for _, statement in numbered_statements(text)]
 
 
 def read_instance(statement):

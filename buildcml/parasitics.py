@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from buildcml import netlist
 from buildcml.cells.schematic import MODELS
 from buildcml.errors import BuildError
 
@@ -93,18 +94,10 @@ def number(text):
 
 
 def statements(path, text):
-    joined = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise BuildError(f"{path}:{line_number}: continuation line with nothing to continue")
-            joined[-1][1] += " " + stripped[1:].strip()
-        else:
-            joined.append([line_number, stripped])
-    return joined
+    try:
+        return netlist.numbered_statements(text)
+    except BuildError as error:
+        raise BuildError(f"{path}: {error}") from None
 
 
 def read_device(words):

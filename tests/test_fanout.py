@@ -162,7 +162,7 @@ def test_sim_refuses_an_unknown_corner(capsys, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# Pin-to-load resistance by hand
+# Pin-to-load resistance from drawn squares and cuts
 # ---------------------------------------------------------------------------
 
 # Values of the kit's Magic extraction deck (typical variant) that signoff
