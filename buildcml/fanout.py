@@ -44,6 +44,7 @@ class Setup:
     header:    tuple     # model, temperature and vdd lines
     wire:      Wire = None
     probes:    tuple = ()
+    exchanged: bool = False   # each joint runs Y to A_N and Y_N to A
 
 
 # ---------------------------------------------------------------------------
@@ -119,18 +120,20 @@ def deck(setup, fanout, table):
         f"xrbias tbias 0 0 rppd w={tail.w:g}u l={tail.l:g}u",
         "Evb vb 0 vbr 0 1",
         "",
-        stimulus("a", start_high=False),
-        stimulus("an", start_high=True),
+        # an exchanged joint inverts, so the stimulus starts from the other level
+        stimulus("a", start_high=setup.exchanged),
+        stimulus("an", start_high=not setup.exchanged),
         f"xdrv a an d0 d0n vb vcc 0 {cell}",
-        *wire_lines("d", "d0", "d", setup.wire),
-        *wire_lines("dn", "d0n", "dn", setup.wire),
-        f"xdut d dn y yn vb vcc 0 {cell}",
     ]
+    true, complement = ("d0n", "d0") if setup.exchanged else ("d0", "d0n")
+    lines += [*wire_lines("d", true, "d", setup.wire), *wire_lines("dn", complement, "dn", setup.wire)]
+    lines.append(f"xdut d dn y yn vb vcc 0 {cell}")
     for index in range(1, fanout + 1):
+        inputs = f"l{index}n l{index}" if setup.exchanged else f"l{index} l{index}n"
         lines += [
             *wire_lines(f"y{index}", "y", f"l{index}", setup.wire),
             *wire_lines(f"yn{index}", "yn", f"l{index}n", setup.wire),
-            f"xload{index} l{index} l{index}n o{index} o{index}n vb vcc 0 {cell}",
+            f"xload{index} {inputs} o{index} o{index}n vb vcc 0 {cell}",
         ]
 
     vectors = ["v(d)", "v(dn)", "v(y)", "v(yn)", *setup.probes]
@@ -188,6 +191,9 @@ JOIN_LAYER = "Metal3"
 OUTPUTS    = {"v(y)": "Y", "v(yn)": "Y_N"}
 
 
+EXCHANGED_PAIRS = (("Y", "A_N"), ("Y_N", "A"))
+
+
 def joining_wire(macro, tech_lef, pairs=parasitics.PAIRS):
     """The longer joining wire of the two pin pairs, as a pi section."""
     length = max(parasitics.joining_wire_length(macro, output, input) for output, input in pairs)
@@ -230,7 +236,9 @@ def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_ro
     wire = joining_wire(macro, tech_lef)
     probes = tuple(f"v({node(name, macro.pins)})" for name in tail_probes(schematic))
 
+    crossed = joining_wire(macro, tech_lef, EXCHANGED_PAIRS)
     results = run_all([("extracted", Setup(cell, extracted, header, wire, probes)),
+                       ("exchanged", Setup(cell, extracted, header, crossed, probes, exchanged=True)),
                        ("schematic", Setup(cell, schematic, header, None, probes))], run_root)
 
     figures = {}
@@ -239,6 +247,12 @@ def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_ro
         figures.update(delay_figures(f"fo{fanout}", laid))
         figures.update(delay_figures(f"fo{fanout}_schematic", drawn))
         figures[f"fo{fanout}_ratio"] = delay_ratio(laid.delays, drawn.delays)
+
+    exchanged = results[("exchanged", 1)]
+    figures.update(delay_figures("fo1_exchanged", exchanged))
+    figures["fo1_exchanged_ratio"] = delay_ratio(exchanged.delays, results[("schematic", 1)].delays)
+    figures["join_exchanged_um"] = max(parasitics.joining_wire_length(macro, output, input)
+                                       for output, input in EXCHANGED_PAIRS)
 
     figures.update(operating_figures(results[("extracted", 1)]))
 

@@ -125,9 +125,10 @@ Signal pins are Metal2 rectangles 0.20 wide and 1.26 tall, centred on the
 Inputs sit on the left edge track and outputs on the right edge track, and
 the further inputs of a gate take the next tracks inward. The pins of a
 level-1 pair sit in two rows, as in the table below, so that an output meets
-the input it drives in the next abutted cell across 1.44 of Metal2 and the
-stage path needs no route of its own. In a flipped row the rows are mirrored
-with the cell.
+the input it drives in the next abutted cell across 1.44 and the stage path
+needs no route of its own. In a flipped row the rows are mirrored with the
+cell. A joint that exchanges a pair (a cell used inverted) runs 10.13 between
+the rows and crosses itself.
 
 =====================  ===========  ======================================
 Item                   Value        Note
@@ -146,9 +147,11 @@ from the pin on the next.
 ================
 
 Neighbouring npn13G2 may share their substrate ring, which the kit's DRC and
-LVS accept. Columns of npn13G2 are then 5.60 apart, and an R0 device sits
-5.56 above an M0 device. Any closer puts one ring inside the other device's
-TRANS opening. The resistors keep the kit's spacings to the devices: an rppd
+LVS accept. Columns of Nx = 1 devices are then 5.60 apart, and an R0 device
+sits 5.56 above an M0 device. A device of larger Nx grows 1.85 for each
+further emitter towards +x, so its column pitch on that side is
+5.60 + 1.85 (Nx − 1). Any closer puts one ring inside the other device's TRANS
+opening, and two R0 devices stacked 5.56 apart break Act.b. The resistors keep the kit's spacings to the devices: an rppd
 SalBlock 0.90 from any TRANS and every EXTBlock 0.31 from pSD.
 
 8. Keep-outs

@@ -511,3 +511,91 @@ table.
 
 At the new low end the tail keeps 0.09 V to the 0.40 V row, and at the old one
 it breaks the row by 0.09 V.
+
+---------------------------------------------
+9. Review of the pin rows and device pitch
+---------------------------------------------
+
+Redrawing cml_buf_x1 to its stage-path budget changed the cell frame of
+*buildcml architecture*, section 4. The input and output pins moved to the
+edge tracks in two rows (true pins at y = 14.50 µm, complements at 5.81 µm),
+and neighbouring npn13G2 share their substrate ring (columns 5.60 µm apart, an
+R0 device 5.56 µm above an M0 device). One reviewer who had no part in the
+plan read the requirements and the changed plan and worked the cases below
+with a five-stage ngspice chain of the degenerated stage, the technology
+LEF's wire capacitance and the kit's KLayout DRC and LVS decks on test
+layouts. The faults and what was done are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - A joint that exchanges a pair (cml_and2 used as the NAND, cml_buf_x1
+       as the inverter) runs each leg 8.69 µm between the rows and crosses
+       the other leg, so inversion is no longer free in a row. The
+       reviewer's chain went from a ratio of 1.228 to 1.277. The FO1 bench
+       with its straight joint never sees it.
+     - medium
+     - The stage bench runs a third case with every joint exchanged, and a
+       ``delay_ratio_exchanged`` row gates it at typ. cml_buf_x1 gives 1.324
+       there. Pins 1.6 µm apart were tried and gave 1.294 exchanged but 1.256
+       straight, over the straight row, and wider spacings lay between, so
+       the rows were kept and the miss stands pending.
+     - the ``delay_ratio_exchanged`` row (pending:
+       ``cml:spec:delay_ratio_exchanged``) and ``tests/test_fanout.py``
+       (exchanged deck)
+   * - FC-2
+     - A pair joined true to true between an unflipped row and the flipped
+       row beside it has legs of 8.80 and 26.18 µm (across a shared top
+       rail), 17.4 µm or 1.6 fF apart. One leg's 50% delay grows by 0.24 to
+       0.27 ps at typ and wcs. cml_ring17 crosses rows twice.
+     - medium
+     - Pairs that change row are joined exchanged, which gives equal legs,
+       and the logic absorbs the inversion. The block generator must report
+       the leg difference of every such net.
+     - pending: ``buildcml:case:row_crossing_pairs``, ``cml:routed``,
+       ``buildcml:cell:cml_ring17``
+   * - FC-3
+     - A stage that drives across a cml_tap (18 sites) stretches its joint
+       from 1.44 to 10.08 µm, 0.79 fF more, which takes the reviewer's chain
+       from 1.228 to 1.276. Any tap, fill or bias cell wider than 8 sites
+       does the same.
+     - low
+     - The routed block and cml_ring17 keep such cells off stage paths, or
+       the widest crossing is added to the bench.
+     - pending: ``buildcml:case:stage_across_tap``
+   * - FC-4
+     - The pitch holds only for Nx = 1. The PCell grows 1.85 µm towards +x
+       for each further emitter, and an Nx = 2 column with an Nx = 1 column
+       5.60 µm to its right breaks CntB.g2 and CntB.h1. The pair shares its
+       ring cleanly at 7.45 µm. cml_obuf (Nx = 6) and an x2 buffer are hit.
+     - low
+     - The cell frame states the pitch as 5.60 + 1.85 (Nx − 1) µm on the
+       side the device grows towards.
+     - cell frame document, section Device pitch, and signoff's drc check on
+       every drawn cell
+   * - FC-5
+     - A cell at every stretch limit (3.7 fF a node and 10 Ω pin to load)
+       gives 1.256 in the reviewer's chain, so it can meet every wiring row
+       and miss the ratio row.
+     - low
+     - No change. The ratio row gates, and the wiring rows are stretch rows
+       that show where the delay goes. Their limits are those of the plan.
+     - the ``delay_ratio`` row
+
+The reviewer also found sound: the 1.44 µm joint for every cell width on the
+0.48 µm grid, with 0.05 to 0.09 fF more for a gate's inner inputs; the rows in
+a flipped row (4.40 and 13.09 µm from the row edge), which still meet at
+1.44 µm and leave two Metal3 tracks per pin clear of VB by 1.3 µm; the kit's
+DRC and LVS of Nx = 1 devices at the 5.60 µm and 5.56 µm (R0 over M0) pitches
+in a 2 × 2 grid, where two R0 devices stacked 5.56 µm apart break Act.b; and
+the shared ring's heating, about 1 K from a neighbour at 5.6 µm against the
+model's own 11.35 kK/W. Not checked: the pin access of three-input gates, a
+routed block, and the ratio at corners other than typ (at bcs a node of
+3.7 fF alone gives 1.275).

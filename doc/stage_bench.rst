@@ -25,6 +25,9 @@ VCC), so the tail current is 1.5 mA at every corner.
 =====================  =====================================================
 Part                   Value
 =====================  =====================================================
+Exchanged joint        a third extracted FO1 run joins every cell Y to A_N
+                       and Y_N to A through the longer of those two pin
+                       distances, as where a cell is used inverted
 Input edge             300 mV from VCC, 10 ps ramps, true input rises at
                        60 ps and falls at 200 ps, run to 340 ps
 Time step              0.05 ps, one ngspice thread a run
@@ -50,14 +53,15 @@ swing is each output's high less its low.
 3. Figures
 ==========
 
-The bench prints the figures below. The first five are judged by rows of
-``signoff/cml.toml``. Only ``fo1_ratio`` gates, at typ, and the wiring
-figures are stretch rows.
+The bench prints the figures below. The first six are judged by rows of
+``signoff/cml.toml``. The two ratios gate at typ, and the wiring figures are
+stretch rows.
 
 =======================  ====================================================  ==============
 Figure                   Meaning                                               Limit
 =======================  ====================================================  ==============
 fo1_ratio                extracted FO1 stage delay over the schematic's        ≤ 1.25 at typ
+fo1_exchanged_ratio      the same with every joint exchanged                   ≤ 1.25 at typ
 stage_wiring_fF          larger of the two stage nodes: output net, joining    ≤ 3.7 fF
                          wire and the next input net, each net's coupling to
                          its partner counted twice

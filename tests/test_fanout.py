@@ -39,6 +39,18 @@ def test_fo2_deck_has_two_loads_behind_the_wire():
     assert vectors[-1] == "v(xdut.tc)"
 
 
+def test_exchanged_deck_crosses_every_joint():
+    # Y drives A_N and Y_N drives A, so the cell under test sees the driver's
+    # complement on its true input, and the stimulus starts high to keep the
+    # true input rising first.
+    text, _ = fanout.deck(fanout.Setup(CELL, Path("cell.spice"), (), fanout.Wire(1.0, 1e-15), (), exchanged=True),
+                          1, "stage.txt")
+    lines = text.splitlines()
+    assert "Rjd d0n d 1" in lines and "Rjdn d0 dn 1" in lines
+    assert any(line.startswith("xload1 l1n l1 o1 o1n") for line in lines)
+    assert next(line for line in lines if line.startswith("Va ")).startswith("Va a 0 pwl(0p {vdd}")
+
+
 def test_schematic_deck_joins_cells_without_wire():
     text, _ = fanout.deck(setup(), 1, "stage.txt")
     lines = text.splitlines()

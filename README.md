@@ -62,6 +62,7 @@ described in `doc/stage_bench.rst`.
 |------------------------------------------|------------|----------|
 | FO1 stage delay, extracted / schematic   | 3.015 / 2.427 ps | |
 | FO1 delay ratio                          | 1.242      | ≤ 1.25   |
+| FO1 delay ratio, every joint exchanged   | 1.324      | ≤ 1.25, not met |
 | FO2 stage delay, extracted / schematic   | 4.122 / 3.890 ps | |
 | Wiring on a stage node, Y / Y_N          | 3.690 / 3.688 fF | ≤ 3.7 fF |
 | Difference between the two nodes         | 0.08%      | ≤ 10%    |
