@@ -8,10 +8,10 @@ VENV     := .venv
 BIN      := $(VENV)/bin
 BUILDCML := $(BIN)/buildcml
 
-CELLS    := cml_buf_x1 cml_tap
+CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap
 STICKS   := $(addprefix cells/,$(addsuffix .stick,$(CELLS)))
 
-.PHONY: library venv pex-venv netlists gds lef views test signoff check clean
+.PHONY: library venv pex-venv netlists gds lef benches views test signoff check clean
 
 # each step of make check prints its time, for doc/ci_budget.rst
 TIMED    = @sh -c 'start=$$(date +%s); "$$@"; result=$$?; echo "step $$0: $$(( $$(date +%s) - start )) s, exit $$result"; exit $$result'
@@ -40,13 +40,16 @@ pex-venv: .venv-pex/.installed
 # Views, rebuilt from source into build/
 # ---------------------------------------------------------------------------
 
-library: venv netlists gds lef
+library: venv netlists gds lef benches
 
 netlists: venv
 	$(BUILDCML) netlist --out build/netlists $(CELLS)
 
 gds: venv
 	$(BUILDCML) stick $(STICKS)
+
+benches: venv
+	$(BUILDCML) bench --out build/benches
 
 lef: netlists gds
 	$(BUILDCML) lef --gds build/gds --netlists build/netlists --out build/lef $(CELLS)
@@ -56,6 +59,7 @@ lef: netlists gds
 views: library
 	cp build/netlists/*.spice netlists/
 	cp build/lef/*.lef lef/
+	cp build/benches/*.sp benches/
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -132,6 +132,59 @@ def _sim(args):
     return 0
 
 
+# ---------------------------------------------------------------------------
+# bench and post
+# ---------------------------------------------------------------------------
+
+def _bench(args):
+    from buildcml import benches
+    for path in benches.write(args.names, args.out, args.netlists):
+        print(f"wrote {path}")
+
+
+def run_folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BuildError("post needs --dir or SIGNOFF_DIR in the environment")
+    return Path(folder)
+
+
+def ambient(args):
+    if args.temp is not None:
+        return args.temp
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise BuildError("post headroom needs --temp or SIGNOFF_TEMP in the environment")
+    try:
+        return float(text)
+    except ValueError:
+        raise BuildError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+
+
+def _post(args):
+    from buildcml import benches, figures
+    folder = run_folder(args)
+    library = benches.load(args.netlists)
+    if args.bench == "headroom":
+        expected = [device.label for device in benches.devices(library)]
+        records = figures.read_headroom(folder / benches.HEADROOM_FILE, expected)
+        found = figures.headroom(records, ambient(args))
+        for name, unit in (("vce_max", "V"), ("vbc_max", "V"), ("tj_max", "C")):
+            worst = found[name]
+            print(f"{name} = {worst.value:.6g}")
+            print(f"{name} is set by {worst.cell} {worst.label} ({worst.value:.4g} {unit})")
+        return 0
+
+    swings = figures.read_swing(library, folder / benches.SWING_FILE)
+    for swing in swings:
+        print(f"swing of {swing.cell} {swing.pin}: least {swing.least * 1e3:.1f} mV, "
+              f"most {swing.most * 1e3:.1f} mV")
+    for name, (value, swing) in figures.swing_figures(swings).items():
+        print(f"{name} = {value:.6g}")
+        print(f"{name} is set by {swing.cell} {swing.pin}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buildcml", description="CML cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,6 +225,19 @@ def main(argv=None):
     sim.add_argument("--signoff", action="store_true",
                      help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
     sim.set_defaults(run=_sim)
+
+    bench = commands.add_parser("bench", help="write the headroom, swing and bias decks")
+    bench.add_argument("names", nargs="*")
+    bench.add_argument("--out", default="benches")
+    bench.add_argument("--netlists", default="build/netlists")
+    bench.set_defaults(run=_bench)
+
+    post = commands.add_parser("post", help="figures from a headroom or swing run, as name = value")
+    post.add_argument("bench", choices=("headroom", "swing"))
+    post.add_argument("--dir", help="the run folder, instead of SIGNOFF_DIR")
+    post.add_argument("--temp", type=float, help="ambient temperature in C, instead of SIGNOFF_TEMP")
+    post.add_argument("--netlists", default="build/netlists")
+    post.set_defaults(run=_post)
 
     args = parser.parse_args(argv)
     try:

@@ -114,7 +114,9 @@ Each row cell places ptap1 ties (Activ 0.20 to 1.20) under its VEE rail, at
 most 10.0 apart and at most 5.0 from each side edge. The ties lie wholly
 inside the cell so that a flipped row's ties stay 0.40 away in Activ and 0.34
 in pSD. An npn13G2 above a tie keeps its substrate ring at or above y = 1.42.
-The stick compiler refuses a cell whose ties break these numbers, a signal
+A cell that needs the room for a row of resistors may draw its ties 0.50
+tall (Activ 0.20 to 0.70), as cml_aoi21 does, because an rppd keeps its pSD
+0.31 from the tie's. The stick compiler refuses a cell whose ties break these numbers, a signal
 pin off the pin grid and a cap_cmim plate outside its window (section 8).
 
 7. Signal pins
@@ -141,7 +143,9 @@ Joining wire           1.44         output pin to the next cell's input
 =====================  ===========  ======================================
 
 A via onto a pin uses a 0.29 wide pad, so that a pad on one track keeps 0.235
-from the pin on the next.
+from the pin on the next. Two such pads on neighbouring tracks are only 0.19
+apart on Metal2, so the vias of neighbouring input pins are staggered along
+the pins.
 
 7a. Device pitch
 ================
@@ -151,8 +155,12 @@ LVS accept. Columns of Nx = 1 devices are then 5.60 apart, and an R0 device
 sits 5.56 above an M0 device. A device of larger Nx grows 1.85 for each
 further emitter towards +x, so its column pitch on that side is
 5.60 + 1.85 (Nx − 1). Any closer puts one ring inside the other device's TRANS
-opening, and two R0 devices stacked 5.56 apart break Act.b. The resistors keep the kit's spacings to the devices: an rppd
-SalBlock 0.90 from any TRANS and every EXTBlock 0.31 from pSD.
+opening, and two R0 devices stacked 5.56 apart break Act.b. Two R0 devices
+stacked 6.01 apart share their ring exactly, as cml_bias does. The
+resistors keep the kit's spacings to the devices: an rppd SalBlock 0.90 from
+any TRANS and every EXTBlock 0.31 from pSD. An rppd SalBlock keeps 0.21 from
+a side edge (half of Sal.b), which the 0.155 keep-out of section 8 does not
+cover, so that a resistor in a flipped neighbour never comes closer.
 
 8. Keep-outs
 ============

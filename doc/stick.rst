@@ -27,7 +27,7 @@ the cell and checks it. Only a cell that passes every check is written, to
 All coordinates are in micrometres, with x = 0 at the left edge and y = 0 on
 the centre line of the bottom rail. The cell is 18.90 tall.
 
-Lines taken from ``cells/cml_buf_x1.stick`` are shown below, with one load
+Lines from an earlier drawing of ``cells/cml_buf_x1.stick`` are shown below, with one load
 resistor, one switching transistor and the wiring of its input pin.
 
 .. code-block:: text
@@ -80,7 +80,7 @@ The ``width`` statement gives the cell width in sites of 0.48.
 ========  ==============================================
 Field     Meaning
 ========  ==============================================
-SITES     whole number from 1 (cml_buf_x1: 50, so 24.00)
+SITES     whole number from 1 (cml_buf_x1: 38, so 18.24)
 ========  ==============================================
 
 3. rails

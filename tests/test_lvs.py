@@ -59,13 +59,14 @@ def test_missing_netlist_fails(tmp_path):
 @pytest.fixture(scope="module")
 def gds_dir(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lvs")
-    for cell in ("cml_buf_x1", "cml_tap"):
+    for cell in ("cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap"):
         stick_compile.build(ROOT / "cells" / f"{cell}.stick", out_dir=folder / "gds", run_root=folder / "stick")
     return folder
 
 
-def test_kit_lvs_matches_buffer(gds_dir):
-    assert lvs.run("cml_buf_x1", gds_dir=gds_dir / "gds", netlist_dir=NETLISTS, run_root=gds_dir / "lvs") == 0
+@pytest.mark.parametrize("cell", ["cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias"])
+def test_kit_lvs_matches_cell(gds_dir, cell):
+    assert lvs.run(cell, gds_dir=gds_dir / "gds", netlist_dir=NETLISTS, run_root=gds_dir / "lvs") == 0
 
 
 @pytest.mark.xfail(strict=True, reason="the kit's KLayout LVS extracts an empty netlist from a cell with no device "

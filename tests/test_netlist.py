@@ -66,7 +66,7 @@ def test_tap_module():
 
 
 def test_registry():
-    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_tap"}
+    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap"}
     for name, make in CELLS.items():
         assert make().name == name
 
@@ -118,7 +118,7 @@ def test_bare_length_detected():
 
 
 def test_deterministic(written, tmp_path):
-    netlist.write_all(["cml_buf_x1", "cml_tap"], out_dir=tmp_path)
+    netlist.write_all(list(CELLS), out_dir=tmp_path)
     for name in CELLS:
         again = (tmp_path / f"{name}.spice").read_bytes()
         assert again == (written / f"{name}.spice").read_bytes()

@@ -2,20 +2,36 @@
 # __init__.py                 buildcml cell generators
 # ---------------------------------------------------------------------------
 
+from buildcml.cells.bias import bias_schematic, cml_bias
 from buildcml.cells.buf import buf_schematic, cml_buf_x1
+from buildcml.cells.gates import aoi21_schematic, and2_schematic, cml_and2, cml_aoi21
 from buildcml.cells.stage import StageParams, stage_sizes
 from buildcml.cells.tap import cml_tap, tap_schematic
 
 # name         Hdl21 module
 CELLS = {
     "cml_buf_x1": cml_buf_x1,
+    "cml_and2":   cml_and2,
+    "cml_aoi21":  cml_aoi21,
+    "cml_bias":   cml_bias,
     "cml_tap":    cml_tap,
 }
 
 # name         plain device table, for writing netlists without hdl21
 SCHEMATICS = {
     "cml_buf_x1": buf_schematic,
+    "cml_and2":   and2_schematic,
+    "cml_aoi21":  aoi21_schematic,
+    "cml_bias":   bias_schematic,
     "cml_tap":    tap_schematic,
 }
 
-__all__ = ["CELLS", "SCHEMATICS", "StageParams", "cml_buf_x1", "cml_tap", "stage_sizes"]
+# name         logic function of Y, with each input 0 or 1
+FUNCTIONS = {
+    "cml_buf_x1": lambda A: A,
+    "cml_and2":   lambda A, B: A & B,
+    "cml_aoi21":  lambda A1, A2, B: 1 - ((A1 & A2) | B),
+}
+
+__all__ = ["CELLS", "FUNCTIONS", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias", "cml_buf_x1",
+           "cml_tap", "stage_sizes"]

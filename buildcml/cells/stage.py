@@ -11,6 +11,10 @@ from dataclasses import dataclass, fields
 GRID = 0.005
 V_RT = 0.25
 
+# Nominal supply, for the levels that set follower pull-downs (architecture
+# section 2, typ corner).
+VCC_NOMINAL = 3.95
+
 # Float division leaves results such as 1.2500000000000002, which must not
 # round up to the next 0.01 um step.
 ROUNDING_SLACK = 1e-6
@@ -98,6 +102,16 @@ def resistor_length(kind, resistance, width, device=None):
     return snap(length)
 
 
+def resistor_size(kind, resistance, current, device=None):
+    """Narrowest width that carries `current` and leaves room for the minimum length."""
+    width = resistor_width(kind, current)
+    while kind.resistance(width, kind.min_length) > resistance + ROUNDING_SLACK:
+        width = round(width + 0.01, 3)
+        if width > 100:
+            raise ValueError(f"{kind.model} {device or ''}: {resistance:g} ohm is too small to draw")
+    return Size(width, resistor_length(kind, resistance, width, device))
+
+
 def cmim_side(capacitance, device=None):
     label = f"cap_cmim {device}" if device else "cap_cmim"
     require_positive(f"{label} capacitance", capacitance)
@@ -161,4 +175,54 @@ def stage_sizes(params=None):
         degeneration=Size(rsil_width, resistor_length(RSIL, params.degeneration_resistance, rsil_width, "RE")),
         tail=Size(rppd_width, resistor_length(RPPD, params.tail_resistance, rppd_width, "RT")),
         peaking=Size(side, side),
+    )
+
+
+# ---------------------------------------------------------------------------
+# Emitter followers, shift diodes and level diodes
+# ---------------------------------------------------------------------------
+
+# Lower levels are driven through emitter followers (and a shift diode for
+# level 3) at 1.0 mA with resistive pull-downs to VEE (architecture section
+# 2). VBE_FOLLOWER is that of npn13G2 Nx=1 at 1.0 mA, typ, 27 C, read off
+# the kit's model (tests/test_sizing.py simulates it again).
+FOLLOWER_CURRENT = 1.0e-3
+VBE_FOLLOWER     = 0.88
+
+
+# A resistor under each tail collector takes up the stack's rise in VCE at
+# the hot corner, because its drop does not fall with temperature. The bleed
+# holds the emitter of a common-base device that has lost its current near
+# VCC - VBE, so the device under it keeps its VCE.
+TAIL_COLLECTOR_RESISTANCE = 80.0
+BLEED_RESISTANCE          = 5000.0
+BLEED_CURRENT             = 50e-6
+
+
+@dataclass(frozen=True)
+class FollowerSizes:
+    level2: Size      # pull-down of a follower output, one VBE under the input
+    level3: Size      # pull-down under a shift diode, two VBE under the input
+    diode:  Size      # pull-down of the level diode that holds a level-2 base at VCC - VBE
+
+
+def pulldown_resistance(drops, swing, current=FOLLOWER_CURRENT):
+    """Resistance that draws `current` from a node `drops` VBE under the input's mid-level."""
+    require_positive("follower current", current)
+    level = VCC_NOMINAL - swing / 2 - drops * VBE_FOLLOWER
+    return level / current
+
+
+def follower_sizes(params=None):
+    params = params or StageParams()
+    swing = params.tail_current * params.load_resistance
+    width = resistor_width(RPPD, FOLLOWER_CURRENT)
+
+    def size(drops, swing, device):
+        return Size(width, resistor_length(RPPD, pulldown_resistance(drops, swing), width, device))
+
+    return FollowerSizes(
+        level2=size(1, swing, "RF2"),
+        level3=size(2, swing, "RF3"),
+        diode=size(1, 0.0, "RFD"),
     )

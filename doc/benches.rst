@@ -1,0 +1,100 @@
+.. ---------------------------------------------------------------------------
+.. benches.rst                 headroom, swing and bias benches
+.. ---------------------------------------------------------------------------
+
+=================================
+Headroom, swing and bias benches
+=================================
+
+Three benches hold the gates and the bias cell to the specification's rows
+on device headroom, output swing and tail bias. Their decks are generated
+from the schematic netlists by ``buildcml bench`` and committed under
+``benches/``. signoff runs them on the netlists that ``signoff extract``
+writes (wiring R and C), with its own models, temperature and supply, and
+the committed decks are held equal to rebuilt ones by a ``[[rebuilt]]``
+entry. ``buildcml post`` turns what the headroom and swing runs wrote into
+the figures that signoff judges.
+
+1. Circuit
+==========
+
+The headroom and swing benches share one circuit. Each gate is driven and
+loaded as it would be in a row, and all tails take VB from one cml_bias, so
+that the levels, edges and bias are the library's own at each corner and
+supply.
+
+====================  ======================================================
+Part                  Value
+====================  ======================================================
+Gates under test      cml_buf_x1, cml_and2, cml_aoi21
+Input drive           each input pair through its own cml_buf_x1, which an
+                      ideal 300 mV source with 10 ps ramps drives
+Output load           each output pair into one cml_buf_x1
+Bias                  one cml_bias feeds VB of every cell, its own devices
+                      under test too
+Vectors               every input vector in Gray order and back to the
+                      first, so each input switches both ways; 150 ps each
+Run                   transient to 1.35 ns, 0.5 ps step, one ngspice thread
+Supplies              headroom only: a second copy of the whole circuit
+                      runs 21 mV under the first, the stack drop of about
+                      10.5 mV on each rail of a loaded shared row
+====================  ======================================================
+
+The copy at the full supply sets the largest VCE, and the copy 21 mV low
+raises the forward VBC of the tails. Devices of the second copy carry the
+suffix ``_r`` (``xaoi21_r.qa1``).
+
+2. Headroom
+===========
+
+For every npn13G2 of the four cells the deck records the largest VCE, the
+largest forward VBC and the largest VCE·IC over the run, each device by its
+schematic name. The junction temperature is the ambient plus that power
+times the model's rth, 3.26e3·(4/Nx)^0.9 K/W. The figures are the worst of
+each over all devices, printed with the cell and device that set them.
+
+=============  ===============================  ======  =====================
+Figure         Meaning                          Limit   Conditions
+=============  ===============================  ======  =====================
+vce_max        largest VCE of any npn13G2       1.40 V  each corner at 0 and
+                                                        100 °C, 3.871 and
+                                                        4.029 V
+vbc_max        largest forward VBC              0.40 V  same
+tj_max         hottest junction                 125 °C  same
+=============  ===============================  ======  =====================
+
+Two nodes of the series-gated gates float when their path is off: the
+emitter of a common-base device and the common node of a pair with no
+current. They drift towards VCC − 0.4 V over nanoseconds. cml_aoi21 holds
+the emitter of its level-1 common-base device with the bleed rk (5 kΩ to the
+level diode), because without it the level-2 device qa1 reached 1.54 V when
+A2 rose after a long low. The tails of cml_and2 and cml_aoi21 carry an
+80 Ω resistor under the stack, which keeps their junctions under 125 °C at
+the fast corner, 100 °C and 4.029 V.
+
+3. Swing
+========
+
+The levels of each gate output are read 5 ps before each vector ends. For
+each output the least swing is its lowest high level less its highest low
+level, and the most swing is its highest high less its lowest low. A high
+level at or under a low level fails the run, because the gate's logic is
+then wrong. The figures are the least and the most over every output of the
+three gates.
+
+4. Bias
+=======
+
+A cml_buf_x1 replica with its input held high takes VB from cml_bias. The
+bench prints V_RT (the replica's tail emitter), VB and the replica's tail
+current at the operating point.
+
+5. Checks of the benches
+========================
+
+Each figure is compared once with a hand calculation in
+``tests/test_benches.py``, on the schematics at typ. The tail VCE of
+cml_buf_x1 is held to VCC − 3 VBE − I·RE − V_RT (0.97 V with VBE 0.90 V),
+the junction rise of that tail to the model's own thermal node, the swing of
+cml_buf_x1 to I·RL (V_RT/RT × 200 Ω) within 5%, and V_RT to VB − VBE within
+15 mV.

@@ -40,7 +40,18 @@ of the core are listed in `signoff/pending` until they are drawn.
 | Cell        | Function                      | Width × height (µm) | Area (µm²) | Devices |
 |-------------|-------------------------------|---------------------|------------|---------|
 | cml_buf_x1  | Y = A, Y_N = !A (buffer and inverter) | 18.24 × 18.90 | 344.7 | 5 npn13G2, 3 rppd, 2 rsil, 1 cap_cmim |
+| cml_and2    | Y = A·B, Y_N is the NAND      | 32.64 × 18.90       | 616.9      | 9 npn13G2, 5 rppd, 4 rsil, 2 cap_cmim |
+| cml_aoi21   | Y = !(A1·A2 + B)              | AOIWIDTH × 18.90       | AOIAREA      | 16 npn13G2, 10 rppd, 6 rsil, 3 cap_cmim |
+| cml_bias    | drives VB                     | 20.16 × 18.90       | 381.0      | 4 npn13G2, 5 rppd |
 | cml_tap     | ptap1 tie to VEE, strap landing | 8.64 × 18.90      | 163.3      | none    |
+
+The gates take level-1 inputs (A of cml_and2, B of cml_aoi21) straight on a
+degenerated pair, and the other inputs through in-cell emitter followers at
+1.0 mA, with a shift diode for level 3 (A2 of cml_aoi21). Every gate has
+three VBE drops between VCC and its tail, and cml_and2 and cml_aoi21 add an
+80 Ω resistor under the stack. cml_bias sets VB so that a tail's emitter sits
+0.25 V above VEE, and one is placed for every 20 x1 gates of a row. The
+headroom, swing and bias benches are described in `doc/benches.rst`.
 
 Pins follow the kit's names with an _N partner for each pair, as in the table
 below.
@@ -48,6 +59,7 @@ below.
 | Pin       | Direction | Layer   | Note                                 |
 |-----------|-----------|---------|--------------------------------------|
 | A, A_N    | input     | Metal2  | CML level, VCC to VCC − 0.3 V; left edge track, A at y = 14.50 µm, A_N at 5.81 µm |
+| B, A1, A2 and partners | input | Metal2 | CML level; the next tracks inward (x = 1.20 and 1.68 µm), same rows |
 | Y, Y_N    | output    | Metal2  | Y follows A; right edge track, Y at y = 14.50 µm, Y_N at 5.81 µm |
 | VB        | supply    | Metal3  | bias rail, 1.26 µm at y = 3.41 µm    |
 | VCC       | supply    | Metal1, TopMetal1 | top rail                   |
