@@ -98,3 +98,45 @@ cml_buf_x1 is held to VCC − 3 VBE − I·RE − V_RT (0.97 V with VBE 0.90 V),
 the junction rise of that tail to the model's own thermal node, the swing of
 cml_buf_x1 to I·RL (V_RT/RT × 200 Ω) within 5%, and V_RT to VB − VBE within
 15 mV.
+
+6. Results
+==========
+
+The figures below are those of ``signoff run signoff/cml.toml`` on the
+extracted netlists of the layouts in ``cells/`` (wiring R and C), run at the
+commit that brought this section. The headroom rows run at each corner's
+models at 0 and 100 °C and at 3.871 and 4.029 V, both copies of the circuit
+together. The worst of each cell over those twelve runs is the following.
+
+=============  ==================================  ==================================  ===================================
+Cell           Largest VCE                         Largest forward VBC                 Hottest junction
+=============  ==================================  ==================================  ===================================
+cml_buf_x1     1.190 V, qt, fast 100 °C 4.029 V    0.337 V, qa, fast 100 °C 4.029 V    123.3 °C, qt, fast 100 °C 4.029 V
+cml_and2       1.244 V, qfb, fast 0 °C 4.029 V     0.343 V, qc1, fast 100 °C 4.029 V   121.0 °C, qt, fast 100 °C 4.029 V
+cml_aoi21      1.264 V, qa2n, fast 0 °C 4.029 V    0.396 V, qc1, fast 100 °C 4.029 V   121.3 °C, qt, fast 100 °C 4.029 V
+cml_bias       1.174 V, qo, fast 100 °C 4.029 V    0.182 V, qo, slow 0 °C 3.871 V      121.8 °C, qo, fast 100 °C 4.029 V
+=============  ==================================  ==================================  ===================================
+
+The limits are 1.40 V, 0.40 V and 125 °C. The forward VBC of cml_aoi21's
+qc1 is the narrowest margin. It is the depth of Y under VCC, which reaches
+0.33 V settled at the fast models, 100 °C and 4.029 V, where the tail carries
+about 1.8 mA, and 0.07 V more when the first step after the long dwell
+returns the current from qc1 to the B pair and the charge of the B pair's
+floating common node passes through qb into Y.
+
+The swing and bias figures at the three corners are the following. The
+tail current is that of the replica's tail, which follows the rppd sheet
+resistance of RT.
+
+======  ============  ===========================  ======  ======  ===========
+Corner  Swing, least  Swing, most                  V_RT    VB      Tail
+======  ============  ===========================  ======  ======  ===========
+typ     272.7 mV      287.7 mV (cml_buf_x1 Y_N)    0.244   1.141   1.41 mA
+slow    256.5 mV      275.3 mV (cml_buf_x1 Y_N)    0.237   1.091   1.30 mA
+fast    291.4 mV      306.7 mV (cml_buf_x1 Y_N)    0.260   1.167   1.60 mA
+======  ============  ===========================  ======  ======  ===========
+
+The least swing is set by cml_aoi21 Y_N at every corner. Its outputs carry
+the bleed current of the B pair in some vectors, which takes 5 to 10 mV off
+one level. The rows are 0.25 to 0.36 V for the swing and 0.23 to 0.27 V for
+V_RT.

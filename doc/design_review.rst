@@ -21,11 +21,11 @@ below was shown with its own failing case, and the plan was fixed afterwards.
 2. Findings
 -----------
 
-Only cml_buf_x1 and cml_tap are drawn so far, and none of the benches named
-below is built yet. Every cover except the CI budget is therefore still open
-and stands in the pending list under the key given in the last column. The
-specification rows are judged by ``signoff run``, and the benches are the
-project's own. Section numbers in the fix column refer to *buildcml
+cml_buf_x1, cml_and2, cml_aoi21, cml_bias and cml_tap are drawn, and the
+headroom, swing and bias benches run on their extracted netlists. The covers
+that are still open stand in the pending list under the key given in the
+last column. The specification rows are judged by ``signoff run``, and the
+benches are the project's own. Section numbers in the fix column refer to *buildcml
 architecture*.
 
 The findings, their fixes and the check that covers each are the following.
@@ -48,8 +48,7 @@ The findings, their fixes and the check that covers each are the following.
      - high
      - No collector skips a level. A common-base device is placed at every
        level that a path would otherwise skip (section 2).
-     - vce_max row on cml_and2 and cml_aoi21 (pending: ``cml:spec:vce_max``,
-       ``buildcml:cell:cml_and2``, ``buildcml:cell:cml_aoi21``)
+     - vce_max row on cml_and2 and cml_aoi21 (headroom bench)
    * - DR-2
      - In cml_obuf the pair's base sits two VBE below VCC after the two
        followers. The second follower then holds up to 2.10 V and the pair
@@ -68,9 +67,8 @@ The findings, their fixes and the check that covers each are the following.
      - The collectors of the follower and the reference are fed through two
        diode drops (section 2.2). cml_ring17 brings VB out to a pin, and the
        sweep drives that pin from a source (section 9).
-     - vce_max row on cml_bias (pending: ``cml:spec:vce_max``,
-       ``buildcml:cell:cml_bias``) and the mode sweep on cml_ring17 (pending:
-       ``buildcml:cell:cml_ring17``)
+     - vce_max row on cml_bias (headroom bench) and the mode sweep on
+       cml_ring17 (pending: ``buildcml:cell:cml_ring17``)
    * - DR-4
      - The headroom table used the wrong formula. Only one RE lies in the
        collector path of a three-level tail, and followers at 0.3 to 0.5 mA
@@ -81,7 +79,7 @@ The findings, their fixes and the check that covers each are the following.
        followers to 1.0 mA, and the headroom table was simulated again
        (sections 2 and 2.1). DR2-1 later moved VCC to 3.95 V ±2%.
      - vce_max and vbc_max rows at 0 and 100 °C and at 3.871 and 4.029 V
-       (pending: ``cml:spec:vce_max``, ``cml:spec:vbc_max``)
+       (headroom bench)
    * - DR-5
      - A row holding the absolute tail current to ±10% cannot pass. The
        sheet resistance of rppd alone spans ±10% over the res corners, and an
@@ -90,9 +88,7 @@ The findings, their fixes and the check that covers each are the following.
      - The bias row judges V_RT at 0.25 V instead, and the datasheet states
        the absolute current. The swing rows gate the result (sections 2.2
        and 8).
-     - bias_v_rt, swing_min and swing_max rows (pending:
-       ``cml:spec:bias_v_rt``, ``cml:spec:swing_min``,
-       ``cml:spec:swing_max``, ``buildcml:cell:cml_bias``)
+     - bias_v_rt, swing_min and swing_max rows (bias and swing benches)
    * - DR-6
      - A ring of 17 sg13g2_and2_1 latches instead of oscillating, because an
        AND stage does not invert.
@@ -171,7 +167,7 @@ The findings, their fixes and the check that covers each are the following.
      - Corner temperatures are ambient and the slow corner runs at 100 °C.
        The tj_max row holds every junction at 125 °C or less (sections 2
        and 8).
-     - tj_max row (pending: ``cml:spec:tj_max``)
+     - tj_max row (headroom bench)
 
 -----------------------------------
 3. Numbers changed during the fixes
@@ -306,8 +302,8 @@ PCell drawn in KLayout. The faults and what was done are listed below, and
        a fully loaded shared rail gives 10.5 mV per rail, which takes the
        tail VBC to about 0.38 V. The headroom bench must run at VCC less
        twice the rail drop.
-     - headroom bench, run with the reduced supply (pending:
-       ``cml:spec:vbc_max``, ``buildcml:case:rail_ir_headroom``)
+     - headroom bench, whose second copy runs 21 mV under the supply of the
+       first (vbc_max row)
    * - FR-3
      - VB strapped across all rows joins bias followers that sit on rows
        with different VEE. In a four-row block the shared rails sit 13 to
@@ -599,3 +595,90 @@ the shared ring's heating, about 1 K from a neighbour at 5.6 µm against the
 model's own 11.35 kK/W. Not checked: the pin access of three-input gates, a
 routed block, and the ratio at corners other than typ (at bcs a node of
 3.7 fF alone gives 1.275).
+
+------------------------------------------------
+10. Review of the gates, the tail and the bias
+------------------------------------------------
+
+The series-gated gates and the bias cell changed the plan in four ways.
+cml_and2 and cml_aoi21 carry an 80 Ω rppd under each tail collector, whose
+drop does not fall with temperature, because the stack of three VBE drops
+alone took their tails to a junction temperature of 125.5 and 126.1 °C at
+the fast corner, 100 °C and 4.029 V. cml_aoi21 holds the emitter of its
+level-1 common-base device with a 5 kΩ bleed (rk) to its level diode,
+because that node floats towards VCC − 0.38 V while A2 is low and the
+level-2 device under it then reached a VCE of 1.54 V. A common-base base held
+0.25 V under VCC was tried instead and rejected, because it took qa1's VBC to
+0.47 V and qc2's VCE to 1.43 V. cml_bias takes VB from a VCC-referenced
+divider plus one VBE of a reference npn13G2 at the tail's current density,
+with a follower whose collector is fed through one diode and a resistor.
+
+One reviewer who had no part in the design read the requirements and the
+changed plan with the schematic netlists. It stepped every ordered pair of
+input vectors of both gates after a long dwell, at the fast and slow models
+at 0 and 100 °C, and ran the bias cell's operating point over the whole
+supply and temperature grid, its start-up from a supply ramp and its output
+impedance. The faults and what was done are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - GB-1
+     - While A1·A2 steers the tail of cml_aoi21 through qa1 and qc1, the
+       common node t1 of the B pair carries no current and floats to
+       VCC − 0.58 V. When the current returns to the B pair (110 to 001 at
+       the fast models, 100 °C and 4.029 V), t1 falls 0.32 V and the charge
+       passes through qb into Y, which undershoots to VCC − 0.41 V. qb then
+       holds a forward VBC of 0.413 V and qc1 0.412 V. The bench of the plan
+       changed one input at a time, 150 ps apart, and could not reach this
+       state.
+     - medium
+     - A second 5 kΩ bleed (rk1) holds t1 at the level diode, which cost
+       three sites (cml_aoi21 is 109 wide). The headroom bench now starts
+       each gate from its operating point on a vector (a long dwell) and
+       first flips every input at once: 110 to 001 for cml_aoi21, 10 to 01
+       for cml_and2.
+     - vbc_max row, 0.396 V on the extracted netlists (cml_aoi21 qc1, fast
+       models, 100 °C, 4.029 V); the other ordered pairs after a long dwell
+       are not in the bench (pending: ``buildcml:case:dwell_pairs``)
+   * - GB-2
+     - V_RT of cml_bias leaves 0.23 to 0.27 V inside the supply and
+       temperature range: 0.282 V at the fast models, 100 °C and 4.029 V, and
+       0.222 V at the slow models, 0 °C and 3.871 V. It rises 0.12 V for
+       each volt of VCC and with temperature, because the reference chain's
+       current into the divider follows VCC − 2 VBE and the tails run hotter
+       than the reference. At the fast, hot corner the tail carries 1.84 mA.
+     - medium
+     - No change to the bias topology. The specification holds V_RT at the
+       three corners, where it passes (0.237 to 0.260 V extracted). The
+       grid's effects are judged where they matter, by the tj_max and
+       vbc_max rows at every corner, temperature and supply. The divider was
+       set 4 mV lower, which takes the fast, hot tail current down by about
+       2% and leaves the slow corner 7 mV inside the row. A flatter
+       reference (a divider of 40 Ω Thevenin resistance) lowers the fast,
+       hot V_RT by about 6 mV more for 3.3 mA and a cell twice as wide,
+       which was not taken.
+     - bias_v_rt row at the corners; tj_max and vbc_max rows over the grid
+
+The headroom bench first ran on extracted netlists of an earlier cml_aoi21
+with its level-1 pair at the left edge and its outputs 45 µm away on the
+right. Magic attaches each npn13G2 terminal at its net's label, which is the
+pin, so the extracted netlist put the 89 Ω of each output run in series with
+the load. The swing rose to 0.43 V and the forward VBC to 0.53 V. The output
+stage was moved beside the output pins, where the pin to load resistance is
+7.8 Ω as in cml_buf_x1, and B and B_N now cross the cell on Metal5.
+
+The reviewer also found sound: the logic of both gates for every vector at
+every corner, temperature and supply; VCE at most 1.276 V over every step;
+rk, which takes qa1 from 1.476 V to 1.107 V; rc, which takes the tails from
+125.6 °C to 122.7 °C; and the start-up of cml_bias, whose supply sweep has a
+single solution and whose 1 ns supply ramp settles, with a VB output
+impedance of 39 Ω that peaks at 68 Ω near 28 GHz and does not ring on a
+50 mV supply step. Not checked by the reviewer: typ models in the step runs,
+a slow supply ramp, and any layout parasitics.

@@ -31,10 +31,11 @@ VBE_TAIL = 0.90
 DIVIDER_RESISTANCE = 110.0
 FOLLOWER_VCE       = 0.95
 
-# The divider is set this far under V_RT to centre V_RT of a replica tail
-# between the slow and fast corners on the extracted netlists, where the
-# wiring of the rppd heads lifts it by about 6 mV over the schematic's.
-CENTRING = -0.017
+# The divider is set this far under V_RT. On the extracted netlists, where
+# the wiring of the rppd heads lifts V_RT by about 6 mV over the schematic's,
+# that centres V_RT of a replica tail between the slow and fast corners and
+# keeps the tail current down at the fast models, 100 C and 4.029 V.
+CENTRING = -0.021
 
 PORTS = ("VB", "VCC", "VEE")
 

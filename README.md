@@ -40,8 +40,8 @@ of the core are listed in `signoff/pending` until they are drawn.
 | Cell        | Function                      | Width × height (µm) | Area (µm²) | Devices |
 |-------------|-------------------------------|---------------------|------------|---------|
 | cml_buf_x1  | Y = A, Y_N = !A (buffer and inverter) | 18.24 × 18.90 | 344.7 | 5 npn13G2, 3 rppd, 2 rsil, 1 cap_cmim |
-| cml_and2    | Y = A·B, Y_N is the NAND      | 32.64 × 18.90       | 616.9      | 9 npn13G2, 5 rppd, 4 rsil, 2 cap_cmim |
-| cml_aoi21   | Y = !(A1·A2 + B)              | AOIWIDTH × 18.90       | AOIAREA      | 16 npn13G2, 10 rppd, 6 rsil, 3 cap_cmim |
+| cml_and2    | Y = A·B, Y_N is the NAND      | 32.64 × 18.90       | 616.9      | 9 npn13G2, 6 rppd, 4 rsil, 2 cap_cmim |
+| cml_aoi21   | Y = !(A1·A2 + B)              | 52.32 × 18.90       | 988.9      | 16 npn13G2, 11 rppd, 6 rsil, 3 cap_cmim |
 | cml_bias    | drives VB                     | 20.16 × 18.90       | 381.0      | 4 npn13G2, 5 rppd |
 | cml_tap     | ptap1 tie to VEE, strap landing | 8.64 × 18.90      | 163.3      | none    |
 
@@ -59,7 +59,7 @@ below.
 | Pin       | Direction | Layer   | Note                                 |
 |-----------|-----------|---------|--------------------------------------|
 | A, A_N    | input     | Metal2  | CML level, VCC to VCC − 0.3 V; left edge track, A at y = 14.50 µm, A_N at 5.81 µm |
-| B, A1, A2 and partners | input | Metal2 | CML level; the next tracks inward (x = 1.20 and 1.68 µm), same rows |
+| B, A1, A2 and partners | input | Metal2 | CML level, same rows; the level-1 input takes the edge track (A of cml_and2, B of cml_aoi21) and the others the next tracks inward (x = 1.20 and 1.68 µm) |
 | Y, Y_N    | output    | Metal2  | Y follows A; right edge track, Y at y = 14.50 µm, Y_N at 5.81 µm |
 | VB        | supply    | Metal3  | bias rail, 1.26 µm at y = 3.41 µm    |
 | VCC       | supply    | Metal1, TopMetal1 | top rail                   |
@@ -102,8 +102,9 @@ Two commands build and check the library.
 | `make library` | sets up `.venv`, writes every netlist, GDS and LEF under `build/` |
 | `make check`   | builds the library, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
 
-`make views` copies the rebuilt netlists and LEF over the committed ones in
-`netlists/` and `lef/`, which `signoff run` holds equal to the rebuilt views.
+`make views` copies the rebuilt netlists, LEF and bench decks over the
+committed ones in `netlists/`, `lef/` and `benches/`, which `signoff run`
+holds equal to the rebuilt views.
 
 The `buildcml` command holds the steps.
 
@@ -114,6 +115,8 @@ The `buildcml` command holds the steps.
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
 | `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic |
+| `buildcml bench`                          | `benches/headroom.sp`, `swing.sp` and `bias.sp` from the schematic netlists |
+| `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
 
 In Python, `from buildcml.cells import cml_buf_x1` gives a function that
 returns the Hdl21 module. Its keywords are `tail_current`, `load_resistance`,
