@@ -277,10 +277,12 @@ def test_tail_vce_against_the_stack(library, tmp_path):
 
 
 def test_swing_against_i_rl(library, tmp_path):
-    run(benches.swing_deck(library), tmp_path)
-    swings = figures.read_swing(library, tmp_path / benches.SWING_FILE)
+    # the same cml_bias feeds both benches, so the tail current carries over
+    tail = run(benches.bias_deck(library), tmp_path / "bias", ["tail_ma"])["tail_ma"] * 1e-3
+    run(benches.swing_deck(library), tmp_path / "swing")
+    swings = figures.read_swing(library, tmp_path / "swing" / benches.SWING_FILE)
     buffer = next(swing for swing in swings if swing.cell == "cml_buf_x1" and swing.pin == "Y")
-    assert buffer.least == pytest.approx(V_RT / 166.7 * 200.0, rel=0.05)
+    assert buffer.least == pytest.approx(tail * 200.0, rel=0.04)
 
 
 def test_reduced_copy_runs_21_mV_low(library):
