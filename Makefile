@@ -48,7 +48,7 @@ netlists: venv
 gds: venv
 	$(BUILDCML) stick $(STICKS)
 
-benches: venv
+benches: netlists
 	$(BUILDCML) bench --out build/benches
 
 lef: netlists gds

@@ -28,7 +28,6 @@ GATES   = ("cml_buf_x1", "cml_and2", "cml_aoi21")
 BIAS    = "cml_bias"
 DRIVER  = "cml_buf_x1"
 OUTPUTS = ("Y", "Y_N")
-RAILS   = {"VB": "vb", "VCC": "vcc", "VEE": "0"}
 
 SWING = StageParams().tail_current * StageParams().load_resistance
 HOLD  = 150e-12      # each input vector is held this long
@@ -290,7 +289,7 @@ def swing_deck(library):
     return deck_text("buildcml swing bench", lines, control)
 
 
-def bias_deck(library=None):
+def bias_deck(_library):
     lines = [
         "Vvcc vcc 0 {vdd}",
         f"xbias vb vcc 0 {BIAS}",

@@ -26,7 +26,7 @@ class FigureError(BuildError):
 # ---------------------------------------------------------------------------
 
 # rth of npn13G2 is 3.26e3 (4/Nx)^0.9 K/W with self-heating on
-# (sg13g2_hbt_mod.lib, model npn13G2_NX_vbic); tests/test_figures.py reads
+# (sg13g2_hbt_mod.lib, model npn13G2_NX_vbic); tests/test_benches.py reads
 # the kit's line again.
 RTH_SCALE    = 3.26e3
 RTH_EXPONENT = 0.9
@@ -130,9 +130,9 @@ class Swing:
 
 def levels(times, values, sample_times):
     """Values at each sample time, linearly interpolated."""
-    if sample_times[-1] > times[-1] or sample_times[0] < times[0]:
-        raise FigureError(f"sample at {sample_times[-1]:.4g} s lies outside the run, "
-                          f"which ends at {times[-1]:.4g} s")
+    if sample_times[0] < times[0] or sample_times[-1] > times[-1]:
+        raise FigureError(f"samples from {sample_times[0]:.4g} to {sample_times[-1]:.4g} s lie outside "
+                          f"the run, {times[0]:.4g} to {times[-1]:.4g} s")
     return np.interp(sample_times, times, values)
 
 

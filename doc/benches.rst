@@ -95,9 +95,11 @@ current at the operating point.
 Each figure is compared once with a hand calculation in
 ``tests/test_benches.py``, on the schematics at typ. The tail VCE of
 cml_buf_x1 is held to VCC − 3 VBE − I·RE − V_RT (0.97 V with VBE 0.90 V),
-the junction rise of that tail to the model's own thermal node, the swing of
-cml_buf_x1 to I·RL (V_RT/RT × 200 Ω) within 5%, and V_RT to VB − VBE within
-15 mV.
+the junction rise of that tail to the model's own thermal node within 3%,
+the swing of cml_buf_x1 to the bias bench's tail current times 200 Ω
+within 4%, and V_RT to VB − VBE within 15 mV. The VBE values behind the
+follower and bias sizes (0.88 V at 1.0 mA, 0.90 V at 1.5 mA) are simulated
+again in ``tests/test_gates.py``.
 
 6. Results
 ==========

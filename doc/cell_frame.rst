@@ -116,8 +116,9 @@ inside the cell so that a flipped row's ties stay 0.40 away in Activ and 0.34
 in pSD. An npn13G2 above a tie keeps its substrate ring at or above y = 1.42.
 A cell that needs the room for a row of resistors may draw its ties 0.50
 tall (Activ 0.20 to 0.70), as cml_aoi21 does, because an rppd keeps its pSD
-0.31 from the tie's. The stick compiler refuses a cell whose ties break these numbers, a signal
-pin off the pin grid and a cap_cmim plate outside its window (section 8).
+0.31 from the tie's. The stick compiler refuses a cell whose ties break
+these numbers, a signal pin off the pin grid and a cap_cmim plate outside its
+window (section 8).
 
 7. Signal pins
 ==============

@@ -662,8 +662,8 @@ impedance. The faults and what was done are the following.
        set 4 mV lower, which takes the fast, hot tail current down by about
        2% and leaves the slow corner 7 mV inside the row. A flatter
        reference (a divider of 40 Ω Thevenin resistance) lowers the fast,
-       hot V_RT by about 6 mV more for 3.3 mA and a cell twice as wide,
-       which was not taken.
+       hot V_RT by about 6 mV more for 3.3 mA and, by the stack rule of
+       the frame, a cell about twice as wide, which was not taken.
      - bias_v_rt row at the corners; tj_max and vbc_max rows over the grid
 
 The headroom bench first ran on extracted netlists of an earlier cml_aoi21

@@ -27,8 +27,9 @@ the cell and checks it. Only a cell that passes every check is written, to
 All coordinates are in micrometres, with x = 0 at the left edge and y = 0 on
 the centre line of the bottom rail. The cell is 18.90 tall.
 
-Lines from an earlier drawing of ``cells/cml_buf_x1.stick`` are shown below, with one load
-resistor, one switching transistor and the wiring of its input pin.
+Lines from an earlier drawing of ``cells/cml_buf_x1.stick`` are shown below,
+with one load resistor, one switching transistor and the wiring of its input
+pin.
 
 .. code-block:: text
 

@@ -2,6 +2,7 @@
 # test_benches.py             Headroom, swing and bias benches and figures
 # ---------------------------------------------------------------------------
 
+import itertools
 import re
 import shutil
 import tomllib
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from buildcml import benches, figures, kit, netlist, spice
+from buildcml import benches, figures, kit, spice
 from buildcml.errors import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +35,7 @@ def library():
 @pytest.mark.parametrize("count", [1, 2, 3])
 def test_gray_visits_every_vector_one_change_at_a_time(count):
     vectors = benches.gray(count)
-    assert set(vectors) == set(__import__("itertools").product((0, 1), repeat=count))
+    assert set(vectors) == set(itertools.product((0, 1), repeat=count))
     assert vectors[0] == vectors[-1]
     for before, after in zip(vectors, vectors[1:]):
         assert sum(a != b for a, b in zip(before, after)) == 1
@@ -59,7 +60,7 @@ def test_every_npn_is_under_test(library):
     for label in labels:
         instance, device = label.split(".")
         assert f"@q.{instance}.x{device}.qnpn13g2[ic]" in deck
-        assert f"device " in deck and f" {label} " in deck
+        assert f" {label} " in deck
 
 
 def test_committed_decks_are_current(library):

@@ -139,3 +139,21 @@ def test_aoi21_truth_table(a1, a2, b):
 @pytest.mark.parametrize("a, b", list(itertools.product((0, 1), repeat=2)))
 def test_and2_truth_table(a, b):
     assert FUNCTIONS["cml_and2"](A=a, B=b) == int(a and b)
+
+
+# ---------------------------------------------------------------------------
+# VBE constants against the kit's model
+# ---------------------------------------------------------------------------
+
+def test_vbe_constants_match_the_model(tmp_path):
+    from buildcml import spice
+    circuit = "\n".join([
+        "Ifollower 0 f 1.0m",
+        "xqf f f 0 0 npn13G2 Nx=1",
+        "Itail 0 t 1.5m",
+        "xqt t t 0 0 npn13G2 Nx=1",
+    ])
+    deck = spice.deck("vbe check", circuit, "op\nprint v(f) v(t)", "typ")
+    found = spice.results(spice.run(deck, tmp_path, 120), ["v(f)", "v(t)"])
+    assert found["v(f)"] == pytest.approx(stage.VBE_FOLLOWER, abs=0.01)
+    assert found["v(t)"] == pytest.approx(bias_cell.VBE_TAIL, abs=0.01)

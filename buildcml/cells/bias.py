@@ -5,8 +5,7 @@
 from dataclasses import dataclass
 
 from buildcml.cells.schematic import Schematic, device, to_module
-from buildcml.cells.stage import (RPPD, VCC_NOMINAL, Size, StageParams, resistor_length,
-                                  resistor_width)
+from buildcml.cells.stage import RPPD, VCC_NOMINAL, StageParams, resistor_size
 
 # VB is a VCC-referenced divider voltage plus one VBE of a reference npn13G2
 # at the tail current density, buffered by an emitter follower (architecture
@@ -24,7 +23,7 @@ from buildcml.cells.stage import (RPPD, VCC_NOMINAL, Size, StageParams, resistor
 # follower at VB with its collector on VCC would see 2.8 V; the resistor
 # takes part of the drop because its drop does not fall with temperature.
 
-# VBE of npn13G2 Nx = 1 at 1.5 mA, typ, 27 C, read off the kit's model
+# VBE of npn13G2 Nx = 1 at 1.5 mA, typ, 27 C (tests/test_gates.py simulates it)
 VBE_TAIL = 0.90
 
 # divider's Thevenin resistance and the follower's target VCE
@@ -70,22 +69,17 @@ def bias_values(params=None):
     )
 
 
-def sized(name, value, current):
-    width = resistor_width(RPPD, current)
-    return Size(width, resistor_length(RPPD, value, width, name))
-
-
 def bias_schematic(**values):
     params = StageParams(**values)
     current = params.tail_current
     v_rt = params.tail_resistance * current
     resistors = bias_values(params)
 
-    r1 = sized("R1", resistors.r1, (VCC_NOMINAL - v_rt) / resistors.r1)
-    r2 = sized("R2", resistors.r2, v_rt / resistors.r2)
-    rx = sized("RX", resistors.rx, current)
-    rpd = sized("RPD", resistors.rpd, current)
-    rs = sized("RS", resistors.rs, current)
+    r1 = resistor_size(RPPD, resistors.r1, (VCC_NOMINAL - v_rt) / resistors.r1, "R1")
+    r2 = resistor_size(RPPD, resistors.r2, v_rt / resistors.r2, "R2")
+    rx = resistor_size(RPPD, resistors.rx, current, "RX")
+    rpd = resistor_size(RPPD, resistors.rpd, current, "RPD")
+    rs = resistor_size(RPPD, resistors.rs, current, "RS")
 
     devices = (
         # divider

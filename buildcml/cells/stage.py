@@ -184,16 +184,16 @@ def stage_sizes(params=None):
 
 # Lower levels are driven through emitter followers (and a shift diode for
 # level 3) at 1.0 mA with resistive pull-downs to VEE (architecture section
-# 2). VBE_FOLLOWER is that of npn13G2 Nx=1 at 1.0 mA, typ, 27 C, read off
-# the kit's model (tests/test_sizing.py simulates it again).
+# 2). VBE_FOLLOWER is that of npn13G2 Nx=1 at 1.0 mA, typ, 27 C
+# (tests/test_gates.py simulates it).
 FOLLOWER_CURRENT = 1.0e-3
 VBE_FOLLOWER     = 0.88
 
 
 # A resistor under each tail collector takes up the stack's rise in VCE at
-# the hot corner, because its drop does not fall with temperature. The bleed
-# holds the emitter of a common-base device that has lost its current near
-# VCC - VBE, so the device under it keeps its VCE.
+# the hot corner, because its drop does not fall with temperature. A bleed
+# holds a node whose path has lost its current (a common-base emitter, a
+# pair's common node) near its working level, so that it does not float up.
 TAIL_COLLECTOR_RESISTANCE = 80.0
 BLEED_RESISTANCE          = 5000.0
 BLEED_CURRENT             = 50e-6
