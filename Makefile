@@ -11,7 +11,7 @@ BUILDCML := $(BIN)/buildcml
 CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap
 STICKS   := $(addprefix cells/,$(addsuffix .stick,$(CELLS)))
 
-.PHONY: library venv pex-venv netlists gds lef benches views test signoff check clean
+.PHONY: library venv pex-venv netlists gds lef benches models views test signoff check clean
 
 # each step of make check prints its time, for doc/ci_budget.rst
 TIMED    = @sh -c 'start=$$(date +%s); "$$@"; result=$$?; echo "step $$0: $$(( $$(date +%s) - start )) s, exit $$result"; exit $$result'
@@ -54,12 +54,20 @@ benches: netlists
 lef: netlists gds
 	$(BUILDCML) lef --gds build/gds --netlists build/netlists --out build/lef $(CELLS)
 
+# Liberty from ngspice on the netlists that signoff extract writes, and the
+# Verilog models from the typical Liberty; it reads the GDS and LEF of make library
+models: venv
+	$(BUILDCML) char --out build/lib
+	$(BUILDCML) verilog --lib build/lib/cml_typ.lib --out build/verilog
+
 # Committed views are refreshed on purpose only; signoff's rebuilt check
 # compares them with build/.
-views: library
+views: library models
 	cp build/netlists/*.spice netlists/
 	cp build/lef/*.lef lef/
 	cp build/benches/*.sp benches/
+	cp build/lib/*.lib build/lib/*.crossing.csv lib/
+	cp build/verilog/*.v verilog/
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -68,13 +76,14 @@ views: library
 test: venv
 	$(BIN)/python -m pytest -q tests
 
-signoff: library
+signoff: library models
 	signoff run signoff/cml.toml
 
 check:
 	$(TIMED) library $(MAKE) --no-print-directory library
+	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) tests $(MAKE) --no-print-directory test
-	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) signoff signoff run signoff/cml.toml
 
 clean:
 	rm -rf build

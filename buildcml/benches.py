@@ -38,6 +38,8 @@ SAMPLE_BEFORE = 5e-12   # a level is read this long before the next vector
 HEADROOM_FILE = "headroom.txt"
 SWING_FILE    = "swing.txt"
 BIAS_DEVICE   = "qt"       # the tail of the replica gate
+TAP           = "cml_tap"
+TAP_BIAS      = 1.15       # about the VB that cml_bias sets
 
 
 # ---------------------------------------------------------------------------
@@ -308,6 +310,19 @@ def bias_deck(_library):
     return deck_text("buildcml bias bench", lines, control)
 
 
+def tap_deck(_library):
+    """The tap carries VB, VCC and VEE across a row, and none may reach another."""
+    lines = [
+        "Vvcc vcc 0 {vdd}",
+        f"Vvb vb 0 {{{TAP_BIAS:g}}}",
+        f"xtap vb vcc 0 {TAP}",
+    ]
+    control = ["set num_threads=1", "op",
+               "let leak_na = 1e9 * (abs(i(vvcc)) + abs(i(vvb)))",
+               "print leak_na"]
+    return deck_text("buildcml tap bench", lines, control)
+
+
 def deck_text(title, lines, control):
     return "\n".join([*header(title), *lines, "", ".control", *control, ".endc", ".end"]) + "\n"
 
@@ -316,6 +331,7 @@ DECKS = {
     "headroom": headroom_deck,
     "swing":    swing_deck,
     "bias":     bias_deck,
+    "tap":      tap_deck,
 }
 
 

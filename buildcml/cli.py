@@ -133,6 +133,24 @@ def _sim(args):
 
 
 # ---------------------------------------------------------------------------
+# char and verilog
+# ---------------------------------------------------------------------------
+
+def _char(args):
+    from buildcml import char
+    extracted = Path(args.extracted) if args.extracted else None
+    for path in char.characterise(args.cells or char.GATES, args.corners, config=args.config, lef_dir=args.lef,
+                                  run_root=args.runs, out_dir=args.out, extracted=extracted):
+        print(f"wrote {path}")
+
+
+def _verilog(args):
+    from buildcml import verilog
+    for path in verilog.write_all(args.lib, args.out):
+        print(f"wrote {path}")
+
+
+# ---------------------------------------------------------------------------
 # bench and post
 # ---------------------------------------------------------------------------
 
@@ -225,6 +243,21 @@ def main(argv=None):
     sim.add_argument("--signoff", action="store_true",
                      help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
     sim.set_defaults(run=_sim)
+
+    char = commands.add_parser("char", help="characterise the gates into one Liberty file per corner")
+    char.add_argument("cells", nargs="*")
+    char.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"])
+    char.add_argument("--config", default="signoff/cml.toml")
+    char.add_argument("--lef", default="build/lef")
+    char.add_argument("--runs", default="build/char")
+    char.add_argument("--out", default="build/lib")
+    char.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
+    char.set_defaults(run=_char)
+
+    verilog = commands.add_parser("verilog", help="write Verilog models with delays from the typical Liberty")
+    verilog.add_argument("--lib", default="lib/cml_typ.lib")
+    verilog.add_argument("--out", default="verilog")
+    verilog.set_defaults(run=_verilog)
 
     bench = commands.add_parser("bench", help="write the headroom, swing and bias decks")
     bench.add_argument("names", nargs="*")

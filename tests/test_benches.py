@@ -300,3 +300,17 @@ def test_schedule_starts_on_the_complement(library):
     for before, after in zip(schedule[1:], schedule[2:]):
         assert sum(a != b for a, b in zip(before, after)) == 1
     assert benches.vectors(library, "cml_buf_x1") == [(0,), (1,), (0,), (1,)]
+
+
+@pytest.mark.parametrize("inside, nanoamperes", [
+    ("Cw0 VB VEE 1f\nCw1 VCC VEE 3.5f", 0.0),
+    # a 1 Mohm leak from VCC to VEE draws 3.95 V / 1 Mohm, and one from
+    # VB to VCC 2.8 V / 1 Mohm through both sources
+    ("Rleak VCC VEE 1meg", 3950.0),
+    ("Rleak VB VCC 1meg", 2 * (3.95 - benches.TAP_BIAS) * 1e3),
+])
+def test_tap_bench_reads_a_leak_by_hand(library, tmp_path, inside, nanoamperes):
+    lines = benches.tap_deck(library).splitlines()
+    deck = "\n".join([lines[0], ".param vdd=3.95", ".subckt cml_tap VB VCC VEE", inside, ".ends", *lines[1:]])
+    found = spice.results(spice.run(deck + "\n", tmp_path, 60), ["leak_na"])["leak_na"]
+    assert found == pytest.approx(nanoamperes, abs=0.01)

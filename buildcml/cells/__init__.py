@@ -33,5 +33,12 @@ FUNCTIONS = {
     "cml_aoi21":  lambda A1, A2, B: 1 - ((A1 & A2) | B),
 }
 
-__all__ = ["CELLS", "FUNCTIONS", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias", "cml_buf_x1",
+# name         Liberty functions of Y and Y_N
+EXPRESSIONS = {
+    "cml_buf_x1": ("A", "!A"),
+    "cml_and2":   ("A & B", "!(A & B)"),
+    "cml_aoi21":  ("!((A1 & A2) | B)", "(A1 & A2) | B"),
+}
+
+__all__ = ["CELLS", "EXPRESSIONS", "FUNCTIONS", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias", "cml_buf_x1",
            "cml_tap", "stage_sizes"]

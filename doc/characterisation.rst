@@ -1,0 +1,136 @@
+.. ---------------------------------------------------------------------------
+.. characterisation.rst        Liberty and Verilog views of the gates
+.. ---------------------------------------------------------------------------
+
+==================
+Characterisation
+==================
+
+``buildcml char`` characterises cml_buf_x1, cml_and2 and cml_aoi21 in
+ngspice on the netlists that ``signoff extract`` writes, the ones with wiring
+R and C that signoff itself simulates, and writes one Liberty file per corner
+to ``lib/``. ``buildcml verilog`` then writes the Verilog models of
+``verilog/`` with delays read from the typical Liberty. Both are committed,
+and signoff's ``[[rebuilt]]`` entries hold them equal to the ones that CI
+builds. signoff's logic, liberty and arcs checks judge them against fresh
+ngspice runs at every corner.
+
+1. Corners and levels
+=====================
+
+The three corners are those of the specification.
+
+======  ===================  =======  ===========  ===========  ===========
+Corner  Models (hbt, res,    VCC      Ambient      File         Pseudo-
+        cap)                                                    ground
+======  ===================  =======  ===========  ===========  ===========
+typ     typ                  3.950 V  27 °C        cml_typ.lib  VCC − 0.289
+slow    wcs                  3.871 V  100 °C       cml_slow.lib VCC − 0.282
+fast    bcs                  4.029 V  0 °C         cml_fast.lib VCC − 0.306
+======  ===================  =======  ===========  ===========  ===========
+
+A CML signal never reaches VEE, so each gate's pins take VCC as their
+related power pin and a pseudo-ground as their related ground pin. The
+pseudo-ground of a gate is its own low output level at that corner, the mean
+over every input vector of the lower output of the pair, taken from DC
+operating points with the inputs driven 300 mV apart. Liberty states it as a
+voltage_map entry ``VL_<cell>`` and a pg_pin ``VL`` of type internal_ground,
+so that the 50% thresholds of the library sit at the middle of each gate's
+own swing. The pseudo-grounds above are those of cml_buf_x1, and the other
+two gates lie within 5 mV of it. VB is a pg_pin of type internal_power,
+since the LEF treats it as a rail, and its voltage_map entry is the VB that
+cml_bias sets at that corner.
+
+2. Tables
+=========
+
+Each arc has a 4 by 4 table of input transition and load. The transition
+is the 20% to 80% time of a straight ramp, and the load is a capacitor from
+each output of the pair to VEE.
+
+==================  =====================================================
+Index               Values
+==================  =====================================================
+Input transition    2, 5, 10, 20 ps
+Load on each output 2, 8, 20, 50 fF (one cml_buf_x1 input is about 9.5 fF)
+==================  =====================================================
+
+Every input pair is switched with the other inputs held in each state in
+which it moves the output (one state for each input of cml_buf_x1 and
+cml_and2 and for A1 and A2 of cml_aoi21, three for B of cml_aoi21). One
+ngspice process, on one thread, runs the 16 points of one such table. Each
+point is two transients, one in which the true input rises and one in which
+it falls, both wires of the pair moving together between the pseudo-ground
+and VCC, and both outputs are measured in each. Every transient starts from
+the operating point of the state before its edge. The nodes of a path that
+is off drift for nanoseconds in cml_aoi21, and when the falling edge of A2
+followed the rising one after 160 ps, its Y_N fall was up to 1.7 ps faster
+than signoff measured after its own longer dwell. A table entry is the
+slowest of the held states, which is what signoff holds a table to. The run folders are
+``build/char/CORNER/CELL/ARC``, one to a worker, and the number of workers
+is the number of cores that the process may use.
+
+The cell under test takes VB from a cml_bias on a supply of its own, so the
+static power of a gate leaves out the bias cell, which serves a whole row.
+
+3. Measurement
+==============
+
+A delay runs from the input's 50% point to the output's 50% point, both
+single-ended at the middle between the pseudo-ground and VCC, which are the
+points that signoff simulates again. A transition runs between 20% and 80%
+of the edge as it was made, from the level settled before the input moved
+to the level settled before the next edge. The levels of a gate move a few
+mV with the path that carries its current (cml_aoi21 keeps Y 8 mV under VCC
+in the states in which its bleed resistors draw through that load), and at
+50 fF a threshold taken from the pseudo-ground instead lands in the slow
+tail of the edge. Beside each single-ended delay the delay between the zero
+crossings of the input and output differences is recorded in
+``lib/cml_CORNER.crossing.csv``, one row for each input, output edge and
+kind, with the 16 points in index order.
+
+============================  ===============================================
+Liberty entry                 Source
+============================  ===============================================
+cell_rise, cell_fall          single-ended delay, slowest held state
+rise_transition,              20% to 80% of the edge as made, slowest held
+fall_transition               state
+rise_capacitance,             charge delivered by the input source over the
+fall_capacitance              edge, above its settled base current, over the
+                              swing, at 2 ps and 2 fF
+capacitance                   mean of the two
+cell_leakage_power            static power from VCC and the input sources,
+                              mean over every input vector
+max_capacitance               50 fF, the largest load of the tables
+============================  ===============================================
+
+CML draws its tail current whatever the inputs do, and a rising output takes
+the charge that a falling one gives back to the tail, so the energy of an
+edge beyond the static power is small. The Liberty therefore carries no
+internal_power.
+
+4. Verilog
+==========
+
+Each model decodes every input pair through a user primitive that reads 1
+for (1, 0), 0 for (0, 1) and x for the two states in which the wires agree,
+and the outputs follow the Liberty function of the decoded levels. The
+``specify`` delays are the typical tables read at a 5 ps input transition
+with one cml_buf_x1 input (its pin A capacitance) as the load, for each
+arc of the Liberty. The supply pins VB, VCC and VEE appear only under
+``USE_POWER_PINS``. cml_bias and cml_tap have models with the supply pins
+only.
+
+5. Sign-off
+===========
+
+signoff's logic check drives the pairs between VCC − 0.29 V and VCC at
+every corner, reads an output below VCC − 0.2 V as 0 and above VCC − 0.1 V
+as 1, and takes VB from a cml_bias on its own supply, as the
+characterisation does. Its input drive stays 0.29 V at every corner, while
+the tables drive each corner's own swing (0.279 to 0.303 V), so the two
+differ by up to 14 mV of drive. cml_bias and cml_tap have no logic, so the
+bias bench (the bias_v_rt row) and the tap bench (the tap_rails_apart row,
+at most 1 nA between the rails) stand in for them. The planted fault
+``aoi21_a1_b`` exchanges A1 with B in the stick file of cml_aoi21 and must
+fail the logic check.

@@ -83,8 +83,22 @@ described in `doc/stage_bench.rst`.
 | Output swing, FO1                        | 297 to 299 mV |       |
 
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
-`doc/stick.rst`, the stage bench in `doc/stage_bench.rst` and the design
-review in `doc/design_review.rst`.
+`doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the Liberty and
+Verilog views in `doc/characterisation.rst` and the design review in
+`doc/design_review.rst`.
+
+Blocks use the gates through the views below. Each gate pin takes VCC as its
+related power pin and a pseudo-ground at the gate's own low level as its
+related ground pin, so the Liberty thresholds sit at the middle of the swing.
+
+| View                 | Files                          | Made by                               |
+|----------------------|--------------------------------|---------------------------------------|
+| Liberty, typ         | `lib/cml_typ.lib`              | `buildcml char`, 3.950 V, 27 °C       |
+| Liberty, slow        | `lib/cml_slow.lib`             | `buildcml char`, wcs, 3.871 V, 100 °C |
+| Liberty, fast        | `lib/cml_fast.lib`             | `buildcml char`, bcs, 4.029 V, 0 °C   |
+| Differential delays  | `lib/cml_CORNER.crossing.csv`  | `buildcml char`, beside the single-ended ones |
+| Verilog              | `verilog/CELL.v`               | `buildcml verilog`, delays from the typical Liberty |
+| LEF                  | `lef/CELL.lef`, `lef/cml_site.lef` | `buildcml lef`                   |
 
 ## 3. Set-up and use
 
@@ -100,11 +114,12 @@ Two commands build and check the library.
 | Command        | Result                                                        |
 |----------------|---------------------------------------------------------------|
 | `make library` | sets up `.venv`, writes every netlist, GDS and LEF under `build/` |
-| `make check`   | builds the library, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
+| `make models`  | characterises the gates into `build/lib/` and writes the Verilog models into `build/verilog/`, after `make library` |
+| `make check`   | builds the library and its models, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
 
-`make views` copies the rebuilt netlists, LEF and bench decks over the
-committed ones in `netlists/`, `lef/` and `benches/`, which `signoff run`
-holds equal to the rebuilt views.
+`make views` copies the rebuilt netlists, LEF, bench decks, Liberty and
+Verilog over the committed ones in `netlists/`, `lef/`, `benches/`, `lib/`
+and `verilog/`, which `signoff run` holds equal to the rebuilt views.
 
 The `buildcml` command holds the steps.
 
@@ -115,7 +130,9 @@ The `buildcml` command holds the steps.
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
 | `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic |
-| `buildcml bench`                          | `benches/headroom.sp`, `swing.sp` and `bias.sp` from the schematic netlists |
+| `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp` and `tap.sp` from the schematic netlists |
+| `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
+| `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
 | `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
 
 In Python, `from buildcml.cells import cml_buf_x1` gives a function that
