@@ -37,6 +37,12 @@ def _lvs(args):
 # sim
 # ---------------------------------------------------------------------------
 
+# the cell with the signoff stage bench, its wiring budget and exchanged joint
+STAGE_CELL = "cml_buf_x1"
+
+COLUMN_TITLES = {"schematic": "schematic", "extracted": "extracted", "kpex": "klayout-pex"}
+
+
 DELAY_ROWS = (
     ("Y rise",            "Y_rise"),
     ("Y fall",            "Y_fall"),
@@ -47,10 +53,22 @@ DELAY_ROWS = (
     ("worst single-ended", None),
 )
 
+OUTPUT_ROWS = (
+    ("swing Y, mV",   "swing_Y_mV"),
+    ("swing Y_N, mV", "swing_Y_N_mV"),
+    ("power, mW",     "power_mW"),
+)
+
 
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def print_rows(heading, titles, rows):
+    print(f"{heading:24s} " + " ".join(f"{title:>11s}" for title in titles))
+    for label, values in rows:
+        print(f"{label:24s} " + " ".join(f"{value:11.3f}" for value in values))
 
 
 def print_table(cell, corner, figures, netlist_path, extracted):
@@ -70,6 +88,16 @@ def print_table(cell, corner, figures, netlist_path, extracted):
     print()
     print(f"swing {figures['swing_min_mV']:.1f} to {figures['swing_max_mV']:.1f} mV, "
           f"tail VBC up to {figures['tail_vbc_max_mV']:.1f} mV, VCE down to {figures['tail_vce_min_mV']:.1f} mV")
+    print()
+    titles = ("schematic", "extracted") if extracted else ("schematic",)
+    rows = []
+    for fanout in (1, 2):
+        for label, key in OUTPUT_ROWS:
+            values = [figures[f"fo{fanout}_schematic_{key}"]]
+            if extracted:
+                values.append(figures[f"fo{fanout}_{key}"])
+            rows.append((f"FO{fanout} {label}", values))
+    print_rows("output", titles, rows)
     if not extracted:
         return
 
@@ -92,6 +120,34 @@ def pin_net_table(extracted_path):
         load = parasitics.load_path_resistance(netlist, pin)[1] if pin.startswith("Y") else None
         load_text = f"{load:12.3f}" if load is not None else f"{'':>12s}"
         print(f"{pin:10s} {farads * 1e15:10.3f} {load_text}")
+
+
+def print_gate_table(cell, corner, figures, columns):
+    from buildcml import fanout
+    print(f"{cell} gate bench at {corner.name}: VCC {corner.vcc:.3f} V, {corner.temp:g} C")
+    for column in columns:
+        print(f"{COLUMN_TITLES[column.label]:12s} {column.netlist}")
+
+    titles = [COLUMN_TITLES[column.label] for column in columns]
+    for pin in fanout.function_pins(cell):
+        held = fanout.held_levels(cell, pin)
+        inverting = fanout.sensitised(cell, pin, dict(held))
+        levels = ", ".join(f"{other} = {level}" for other, level in held) or "no other input"
+        sense = "inverting" if inverting else "non-inverting"
+        print()
+        print(f"{pin} switched, {levels}, {sense}")
+        delays, outputs = [], []
+        for number in fanout.FANOUTS:
+            for label, key in DELAY_ROWS:
+                suffix = f"_{key}_ps" if key else "_ps"
+                delays.append((f"FO{number} {label}",
+                               [figures[f"{pin}_fo{number}_{column.label}{suffix}"] for column in columns]))
+            for label, key in OUTPUT_ROWS:
+                outputs.append((f"FO{number} {label}",
+                                [figures[f"{pin}_fo{number}_{column.label}_{key}"] for column in columns]))
+        print_rows("delay (ps)", titles, delays)
+        print()
+        print_rows("output", titles, outputs)
 
 
 def _sim(args):
@@ -118,17 +174,31 @@ def _sim(args):
     folder = corner.name if corner.name == args.corner else f"{args.corner}_{corner.temp:g}C_{corner.vcc:g}V"
     run_root = Path("build/sim") / args.cell / folder
 
-    if args.pex == "klayout-pex":
-        raise BuildError("--pex klayout-pex is not built yet; use signoff or none")
-    if args.pex == "none":
-        figures = fanout.schematic_bench(args.cell, schematic, header, run_root)
-        print_table(args.cell, corner, figures, schematic, extracted=False)
+    if args.cell == STAGE_CELL and args.pex != "klayout-pex":
+        if args.pex == "none":
+            figures = fanout.schematic_bench(args.cell, schematic, header, run_root, metered=True)
+            print_table(args.cell, corner, figures, schematic, extracted=False)
+            return 0
+        extracted = Path(args.netlist) if args.netlist else fanout.extract(args.cell, args.config, run_root)
+        figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root,
+                                     metered=True)
+        print_table(args.cell, corner, figures, extracted, extracted=True)
+        pin_net_table(extracted)
         return 0
 
-    extracted = Path(args.netlist) if args.netlist else fanout.extract(args.cell, args.config, run_root)
-    figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root)
-    print_table(args.cell, corner, figures, extracted, extracted=True)
-    pin_net_table(extracted)
+    # every other case runs the gate bench, the schematic beside the extraction
+    columns = [fanout.Column("schematic", schematic, wired=False)]
+    if args.pex == "signoff":
+        extracted = Path(args.netlist) if args.netlist else fanout.extract(args.cell, args.config, run_root)
+        columns.append(fanout.Column("extracted", extracted, wired=True))
+    elif args.pex == "klayout-pex":
+        from buildcml import kpex
+        if args.netlist:
+            raise BuildError("--netlist names a signoff extraction; klayout-pex always extracts afresh")
+        gds = Path(args.gds) / f"{args.cell}.gds"
+        columns.append(fanout.Column("kpex", kpex.extract(args.cell, gds, schematic, run_root / "kpex"), wired=True))
+    figures = fanout.gate_bench(args.cell, columns, schematic, header, macro, kit.tech_lef(), run_root)
+    print_gate_table(args.cell, corner, figures, columns)
     return 0
 
 
@@ -212,7 +282,8 @@ def main(argv=None):
     lvs.add_argument("--netlists", default="netlists")
     lvs.set_defaults(run=_lvs)
 
-    sim = commands.add_parser("sim", help="FO1 and FO2 stage bench on the extracted or schematic netlist")
+    sim = commands.add_parser("sim", help="FO1 and FO2 stage bench on the extracted or schematic netlist, "
+                                          "each input of a gate in turn")
     sim.add_argument("cell")
     sim.add_argument("--corner", default="typ")
     sim.add_argument("--pex", choices=("signoff", "none", "klayout-pex"), default="signoff")
@@ -220,6 +291,7 @@ def main(argv=None):
     sim.add_argument("--config", default="signoff/cml.toml")
     sim.add_argument("--netlists", default="build/netlists")
     sim.add_argument("--lef", default="build/lef")
+    sim.add_argument("--gds", default="build/gds", help="layouts for --pex klayout-pex")
     sim.add_argument("--temp", type=float, help="ambient temperature in C, instead of the corner's")
     sim.add_argument("--vcc", type=float, help="supply in V, instead of the corner's")
     sim.add_argument("--signoff", action="store_true",

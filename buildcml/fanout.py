@@ -2,6 +2,10 @@
 # fanout.py                   FO1 and FO2 stage bench
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import inspect
+import itertools
+import math
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from buildcml import kit, lef, measure, netlist, parasitics, spice
-from buildcml.cells import StageParams, stage_sizes
+from buildcml.cells import FUNCTIONS, StageParams, stage_sizes
 from buildcml.errors import BuildError
 
 # ---------------------------------------------------------------------------
@@ -37,6 +41,9 @@ class Wire:
     capacitance: float
 
 
+BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
+
+
 @dataclass(frozen=True)
 class Setup:
     cell:      str
@@ -45,6 +52,73 @@ class Setup:
     wire:      Wire = None
     probes:    tuple = ()
     exchanged: bool = False   # each joint runs Y to A_N and Y_N to A
+    ports:     tuple = BUFFER_PORTS
+    switched:  str = "A"
+    held:      tuple = ()     # (pin, 0 or 1) of every other input
+    metered:   bool = False   # the cell under test on its own VCC source
+
+    @property
+    def inverting(self):
+        return sensitised(self.cell, self.switched, dict(self.held))
+
+
+# ---------------------------------------------------------------------------
+# Gate inputs
+# ---------------------------------------------------------------------------
+
+OUTPUT_PINS = ("Y", "Y_N")
+SUPPLY_PINS = ("VB", "VCC", "VEE")
+
+
+def input_pins(ports):
+    """True pin of every input pair, in port order."""
+    pins = [port for port in ports if port not in OUTPUT_PINS + SUPPLY_PINS and not port.endswith("_N")]
+    for pin in pins:
+        if f"{pin}_N" not in ports:
+            raise BuildError(f"input {pin} has no partner {pin}_N among the ports {' '.join(ports)}")
+    unpaired = [port for port in ports if port.endswith("_N") and port not in OUTPUT_PINS
+                and port[:-2] not in pins]
+    if unpaired:
+        raise BuildError(f"ports {' '.join(unpaired)} have no true partner")
+    return pins
+
+
+def function_pins(cell):
+    if cell not in FUNCTIONS:
+        raise BuildError(f"no logic function for {cell}")
+    return list(inspect.signature(FUNCTIONS[cell]).parameters)
+
+
+def sensitised(cell, switched, held):
+    """Whether Y inverts the switched input with the others held; refuses a held set that blocks it."""
+    pins = function_pins(cell)
+    if switched not in pins:
+        raise BuildError(f"{cell} has no input {switched}")
+    others = sorted(pin for pin in pins if pin != switched)
+    if sorted(held) != others:
+        raise BuildError(f"{cell} {switched}: held inputs {' '.join(sorted(held)) or 'none'}, "
+                         f"expected {' '.join(others) or 'none'}")
+    if any(level not in (0, 1) for level in held.values()):
+        raise BuildError(f"{cell} {switched}: held levels must be 0 or 1, got {held}")
+
+    low, high = (FUNCTIONS[cell](**held, **{switched: level}) for level in (0, 1))
+    if low == high:
+        levels = ", ".join(f"{pin}={level}" for pin, level in sorted(held.items()))
+        raise BuildError(f"{cell} {switched} does not switch Y with {levels}: Y stays {low}")
+    return high == 0
+
+
+def held_levels(cell, switched):
+    """First setting of the other inputs, all low first, that lets the switched one move Y."""
+    others = [pin for pin in function_pins(cell) if pin != switched]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        held = dict(zip(others, levels))
+        try:
+            sensitised(cell, switched, held)
+        except BuildError:
+            continue
+        return tuple(held.items())
+    raise BuildError(f"{cell} {switched}: no setting of {' '.join(others)} lets it switch Y")
 
 
 # ---------------------------------------------------------------------------
@@ -107,6 +181,28 @@ def stimulus(name, start_high):
     return f"V{name} {name} 0 pwl({text})"
 
 
+def held_lines(held):
+    high, low = "{vdd}", f"{{vdd-{SWING}}}"
+    lines = []
+    for pin, level in held:
+        node = f"h{pin.lower()}"
+        true, complement = (high, low) if level else (low, high)
+        lines += [f"V{node} {node} 0 {true}", f"V{node}n {node}n 0 {complement}"]
+    return lines
+
+
+def instance(name, setup, inputs, outputs, supply="vcc"):
+    """One copy of the cell, its switched pair on inputs and its output pair on outputs."""
+    nets = {setup.switched: inputs[0], f"{setup.switched}_N": inputs[1], "Y": outputs[0], "Y_N": outputs[1],
+            "VB": "vb", "VCC": supply, "VEE": "0"}
+    for pin, _ in setup.held:
+        nets[pin], nets[f"{pin}_N"] = f"h{pin.lower()}", f"h{pin.lower()}n"
+    unknown = [port for port in setup.ports if port not in nets]
+    if unknown:
+        raise BuildError(f"{setup.cell}: ports {' '.join(unknown)} are neither switched, held, output nor supply")
+    return f"{name} {' '.join(nets[port] for port in setup.ports)} {setup.cell}"
+
+
 def deck(setup, fanout, table):
     cell = setup.cell
     tail = stage_sizes(StageParams()).tail
@@ -115,28 +211,36 @@ def deck(setup, fanout, table):
     # supply and a bias replica that sets 1.5 mA in a tail of the same sizes
     lines += [
         "Vvcc vcc 0 {vdd}",
+        *(["Vdut vccdut 0 {vdd}"] if setup.metered else []),
         f"Ibias vcc vbr {StageParams().tail_current:g}",
         "xqbias vbr vbr tbias 0 npn13G2 Nx=1",
         f"xrbias tbias 0 0 rppd w={tail.w:g}u l={tail.l:g}u",
         "Evb vb 0 vbr 0 1",
         "",
-        # an exchanged joint inverts, so the stimulus starts from the other level
-        stimulus("a", start_high=setup.exchanged),
-        stimulus("an", start_high=not setup.exchanged),
-        f"xdrv a an d0 d0n vb vcc 0 {cell}",
+    ]
+
+    # The true input of the cell under test must rise first. An exchanged
+    # joint or an inverting cell turns the driver's edge over, so the
+    # stimulus then starts from the other level.
+    start_high = setup.exchanged != setup.inverting
+    lines += [
+        stimulus("a", start_high=start_high),
+        stimulus("an", start_high=not start_high),
+        *held_lines(setup.held),
+        instance("xdrv", setup, ("a", "an"), ("d0", "d0n")),
     ]
     true, complement = ("d0n", "d0") if setup.exchanged else ("d0", "d0n")
     lines += [*wire_lines("d", true, "d", setup.wire), *wire_lines("dn", complement, "dn", setup.wire)]
-    lines.append(f"xdut d dn y yn vb vcc 0 {cell}")
+    lines.append(instance("xdut", setup, ("d", "dn"), ("y", "yn"), "vccdut" if setup.metered else "vcc"))
     for index in range(1, fanout + 1):
-        inputs = f"l{index}n l{index}" if setup.exchanged else f"l{index} l{index}n"
+        inputs = (f"l{index}n", f"l{index}") if setup.exchanged else (f"l{index}", f"l{index}n")
         lines += [
             *wire_lines(f"y{index}", "y", f"l{index}", setup.wire),
             *wire_lines(f"yn{index}", "yn", f"l{index}n", setup.wire),
-            f"xload{index} {inputs} o{index} o{index}n vb vcc 0 {cell}",
+            instance(f"xload{index}", setup, inputs, (f"o{index}", f"o{index}n")),
         ]
 
-    vectors = ["v(d)", "v(dn)", "v(y)", "v(yn)", *setup.probes]
+    vectors = ["v(d)", "v(dn)", "v(y)", "v(yn)", *setup.probes, *(METER if setup.metered else ())]
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -150,31 +254,54 @@ def deck(setup, fanout, table):
 # Runs
 # ---------------------------------------------------------------------------
 
+# supply and current of the cell under test's own VCC source
+METER = ("v(vccdut)", "i(vdut)")
+
+
 @dataclass(frozen=True)
 class Result:
     fanout:  int
     delays:  measure.StageDelays
     tail_vbc_max: float
     tail_vce_min: float
+    power:   float = float("nan")    # W, of the cell under test
+
+
+def mean_power(table):
+    """Time average of the power the cell under test takes from its VCC source."""
+    time = table["time"]
+    # ngspice counts source current from + to - through the source, so a
+    # supply that delivers current reads negative.
+    power = -table[METER[0]] * table[METER[1]]
+    energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(time)))
+    average = energy / (time[-1] - time[0])
+    if not math.isfinite(average) or average <= 0:
+        raise measure.MeasureError(f"cell under test takes {average:.4g} W from VCC")
+    return average
 
 
 def simulate(setup, fanout, run_dir):
     text, vectors = deck(setup, fanout, "stage.txt")
     spice.run(text, run_dir, timeout=TIME_LIMIT)
     table = measure.read_table(Path(run_dir) / "stage.txt", vectors)
-    delays = measure.stage_delays(table, ("v(d)", "v(dn)"), ("v(y)", "v(yn)"), EDGES)
+    delays = measure.stage_delays(table, ("v(d)", "v(dn)"), ("v(y)", "v(yn)"), EDGES, inverting=setup.inverting)
 
     vbc_max = vce_min = float("nan")
     if setup.probes:
         collector, base, emitter = (table[name] for name in setup.probes)
         vbc_max = float(np.max(base - collector))
         vce_min = float(np.min(collector - emitter))
-    return Result(fanout, delays, vbc_max, vce_min)
+    power = mean_power(table) if setup.metered else float("nan")
+    return Result(fanout, delays, vbc_max, vce_min, power)
+
+
+def worker_count(jobs):
+    return max(1, min(jobs, len(os.sched_getaffinity(0))))
 
 
 def run_all(setups, run_root, workers=None):
     """Every (label, setup) at FO1 and FO2, one ngspice run a worker."""
-    workers = workers or max(1, min(len(setups) * len(FANOUTS), os.cpu_count() or 1))
+    workers = workers or worker_count(len(setups) * len(FANOUTS))
     jobs = [(label, setup, fanout) for label, setup in setups for fanout in FANOUTS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {(label, fanout): pool.submit(simulate, setup, fanout, Path(run_root) / f"{label}_fo{fanout}")
@@ -224,12 +351,21 @@ def operating_figures(result):
     }
 
 
+def output_figures(prefix, result):
+    swing = result.delays.swing
+    return {
+        f"{prefix}_swing_Y_mV":   swing["v(y)"] * 1e3,
+        f"{prefix}_swing_Y_N_mV": swing["v(yn)"] * 1e3,
+        f"{prefix}_power_mW":     result.power * 1e3,
+    }
+
+
 def delay_ratio(laid, drawn):
     """Worst extracted stage delay over the worst schematic one."""
     return laid.worst()[1] / drawn.worst()[1]
 
 
-def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_root):
+def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_root, metered=False):
     """FO1 and FO2 of the extracted cell against its schematic, and the wiring budget."""
     extracted, schematic = Path(extracted), Path(schematic)
     macro = lef.read_macro(macro_path)
@@ -237,9 +373,9 @@ def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_ro
     probes = tuple(f"v({node(name, macro.pins)})" for name in tail_probes(schematic))
 
     crossed = joining_wire(macro, tech_lef, EXCHANGED_PAIRS)
-    results = run_all([("extracted", Setup(cell, extracted, header, wire, probes)),
+    results = run_all([("extracted", Setup(cell, extracted, header, wire, probes, metered=metered)),
                        ("exchanged", Setup(cell, extracted, header, crossed, probes, exchanged=True)),
-                       ("schematic", Setup(cell, schematic, header, None, probes))], run_root)
+                       ("schematic", Setup(cell, schematic, header, None, probes, metered=metered))], run_root)
 
     figures = {}
     for fanout in FANOUTS:
@@ -259,20 +395,69 @@ def stage_bench(cell, extracted, schematic, header, macro_path, tech_lef, run_ro
     netlist = parasitics.read_extracted(extracted)
     figures.update(parasitics.stage_figures(netlist, netlist, macro, tech_lef))
     figures["join_fF"] = wire.capacitance * 1e15
+
+    if metered:
+        for fanout in FANOUTS:
+            figures.update(output_figures(f"fo{fanout}", results[("extracted", fanout)]))
+            figures.update(output_figures(f"fo{fanout}_schematic", results[("schematic", fanout)]))
     return figures
 
 
-def schematic_bench(cell, schematic, header, run_root):
+def schematic_bench(cell, schematic, header, run_root, metered=False):
     """FO1 and FO2 of the schematic alone."""
     schematic = Path(schematic)
     ports = netlist.read_subckt(schematic.read_text()).ports
     probes = tuple(f"v({node(name, ports)})" for name in tail_probes(schematic))
-    results = run_all([("schematic", Setup(cell, schematic, header, None, probes))], run_root)
+    results = run_all([("schematic", Setup(cell, schematic, header, None, probes, metered=metered))], run_root)
 
     figures = {}
     for fanout in FANOUTS:
         figures.update(delay_figures(f"fo{fanout}_schematic", results[("schematic", fanout)]))
     figures.update(operating_figures(results[("schematic", 1)]))
+    if metered:
+        for fanout in FANOUTS:
+            figures.update(output_figures(f"fo{fanout}_schematic", results[("schematic", fanout)]))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Gate bench
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Column:
+    """One netlist of the cell in the gate bench; a layout netlist is joined by the wire."""
+    label:   str
+    netlist: Path
+    wired:   bool
+
+
+def gate_bench(cell, columns, schematic, header, macro_path, tech_lef, run_root, workers=None):
+    """FO1 and FO2 of every netlist in columns, each input pair switched in turn."""
+    ports = netlist.read_subckt(Path(schematic).read_text()).ports
+    pins = input_pins(ports)
+    if sorted(pins) != sorted(function_pins(cell)):
+        raise BuildError(f"{cell}: input ports {' '.join(pins)} differ from the function's "
+                         f"{' '.join(function_pins(cell))}")
+    macro = lef.read_macro(macro_path)
+
+    setups = []
+    for pin in pins:
+        wire = joining_wire(macro, tech_lef, (("Y", pin), ("Y_N", f"{pin}_N")))
+        for column in columns:
+            setup = Setup(cell, Path(column.netlist), header, wire if column.wired else None, (), False, ports,
+                          pin, held_levels(cell, pin), metered=True)
+            setups.append((f"{column.label}_{pin}", setup))
+    results = run_all(setups, run_root, workers)
+
+    figures = {}
+    for pin in pins:
+        for fanout in FANOUTS:
+            for column in columns:
+                result = results[(f"{column.label}_{pin}", fanout)]
+                prefix = f"{pin}_fo{fanout}_{column.label}"
+                figures.update(delay_figures(prefix, result))
+                figures.update(output_figures(prefix, result))
     return figures
 
 

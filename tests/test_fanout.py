@@ -6,9 +6,11 @@ import json
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from buildcml import fanout, kit, lef, measure, parasitics
+from buildcml import fanout, kit, kpex, lef, measure, parasitics
+from buildcml.cells import FUNCTIONS
 from buildcml.errors import BuildError
 
 ROOT = Path(__file__).parent.parent
@@ -56,6 +58,37 @@ def test_schematic_deck_joins_cells_without_wire():
     lines = text.splitlines()
     assert "Vjy1 y l1 0" in lines
     assert not any(line.startswith("Rj") or line.startswith("Cj") for line in lines)
+
+
+AOI21_PORTS = ("A1", "A1_N", "A2", "A2_N", "B", "B_N", "Y", "Y_N", "VB", "VCC", "VEE")
+
+
+def test_gate_deck_holds_the_other_inputs_and_meters_the_cell_under_test():
+    # A1 of cml_aoi21 inverts, so the stimulus starts high to make the
+    # driver's Y, the true input of the cell under test, rise first.
+    gate = fanout.Setup("cml_aoi21", Path("cell.spice"), (), None, (), False, AOI21_PORTS, "A1",
+                        (("A2", 1), ("B", 0)), metered=True)
+    text, vectors = fanout.deck(gate, 1, "stage.txt")
+    lines = text.splitlines()
+    assert "Vha2 ha2 0 {vdd}" in lines and "Vhb hb 0 {vdd-0.3}" in lines and "Vhbn hbn 0 {vdd}" in lines
+    assert "xdrv a an ha2 ha2n hb hbn d0 d0n vb vcc 0 cml_aoi21" in lines
+    assert "xdut d dn ha2 ha2n hb hbn y yn vb vccdut 0 cml_aoi21" in lines
+    assert "Vdut vccdut 0 {vdd}" in lines
+    assert next(line for line in lines if line.startswith("Va ")).startswith("Va a 0 pwl(0p {vdd}")
+    assert vectors[-2:] == ["v(vccdut)", "i(vdut)"]
+
+
+def test_mean_power_is_vcc_times_the_mean_current():
+    time = np.array([0.0, 1e-12, 3e-12, 4e-12])
+    current = np.array([-1e-3, -2e-3, -2e-3, -1e-3])
+    table = {"time": time, "v(vccdut)": np.full(4, 4.0), "i(vdut)": current}
+    assert fanout.mean_power(table) == pytest.approx(4.0 * 1.75e-3)
+
+
+def test_mean_power_refuses_a_source_that_takes_power():
+    table = {"time": np.array([0.0, 1e-12]), "v(vccdut)": np.full(2, 4.0), "i(vdut)": np.full(2, 1e-3)}
+    with pytest.raises(measure.MeasureError, match="takes"):
+        fanout.mean_power(table)
 
 
 def test_joining_wire_is_metal3_from_the_lef():
@@ -157,9 +190,9 @@ def run_cli(arguments, capsys, monkeypatch, environment=None):
     return status, capsys.readouterr().err
 
 
-def test_sim_refuses_klayout_pex_until_built(capsys, monkeypatch):
-    status, error = run_cli(["sim", CELL, "--pex", "klayout-pex"], capsys, monkeypatch)
-    assert status == 1 and "klayout-pex is not built" in error
+def test_sim_refuses_a_signoff_netlist_for_klayout_pex(capsys, monkeypatch):
+    status, error = run_cli(["sim", CELL, "--pex", "klayout-pex", "--netlist", "cell.spice"], capsys, monkeypatch)
+    assert status == 1 and "klayout-pex always extracts afresh" in error
 
 
 def test_sim_as_bench_needs_the_signoff_environment(capsys, monkeypatch):
@@ -202,3 +235,140 @@ def test_pin_load_resistance_matches_a_hand_sum(built, pin):
     extracted, _ = built
     ohms = parasitics.load_path_resistance(parasitics.read_extracted(extracted), pin)[1]
     assert ohms == pytest.approx(hand, rel=0.15), (ohms, hand)
+
+
+# ---------------------------------------------------------------------------
+# Held inputs of the gate bench
+# ---------------------------------------------------------------------------
+
+GATE_INPUTS = [(cell, pin) for cell in ("cml_buf_x1", "cml_and2", "cml_aoi21") for pin in fanout.function_pins(cell)]
+
+
+@pytest.mark.parametrize("cell, pin", GATE_INPUTS)
+def test_held_levels_let_the_input_switch_y(cell, pin):
+    held = dict(fanout.held_levels(cell, pin))
+    low, high = (FUNCTIONS[cell](**held, **{pin: level}) for level in (0, 1))
+    assert low != high
+    assert fanout.sensitised(cell, pin, held) == (high == 0)
+
+
+def test_aoi21_b_is_switched_with_a1_and_a2_low():
+    assert fanout.held_levels("cml_aoi21", "B") == (("A1", 0), ("A2", 0))
+
+
+@pytest.mark.parametrize("cell, pin, held", [
+    ("cml_and2",  "A",  {"B": 0}),
+    ("cml_aoi21", "A1", {"A2": 1, "B": 1}),
+    ("cml_aoi21", "A2", {"A1": 0, "B": 0}),
+    ("cml_aoi21", "B",  {"A1": 1, "A2": 1}),
+])
+def test_a_held_level_that_blocks_the_input_is_refused(cell, pin, held):
+    with pytest.raises(BuildError, match="does not switch Y"):
+        fanout.sensitised(cell, pin, held)
+
+
+def test_a_missing_or_unknown_held_input_is_refused():
+    with pytest.raises(BuildError, match="expected A2 B"):
+        fanout.sensitised("cml_aoi21", "A1", {"A2": 1})
+    with pytest.raises(BuildError, match="no input"):
+        fanout.sensitised("cml_and2", "C", {"A": 1, "B": 1})
+
+
+def test_deck_refuses_a_blocking_held_level():
+    gate = fanout.Setup("cml_and2", Path("cell.spice"), (), None, (), False,
+                        ("A", "A_N", "B", "B_N", "Y", "Y_N", "VB", "VCC", "VEE"), "A", (("B", 0),))
+    with pytest.raises(BuildError, match="does not switch Y"):
+        fanout.deck(gate, 1, "stage.txt")
+
+
+def test_input_pins_need_their_partners():
+    assert fanout.input_pins(AOI21_PORTS) == ["A1", "A2", "B"]
+    with pytest.raises(BuildError, match="no partner B_N"):
+        fanout.input_pins(("A", "A_N", "B", "Y", "Y_N", "VB", "VCC", "VEE"))
+
+
+# ---------------------------------------------------------------------------
+# klayout-pex netlists
+# ---------------------------------------------------------------------------
+
+SCHEMATIC = """.SUBCKT cell A Y VEE
+xq1
++ Y A e VEE
++ npn13G2
++ Nx='1' m='1'
+xr1
++ e VEE VEE
++ rppd
++ w='1u' l='2u' m='1'
+.ENDS
+"""
+
+# The device in a layout cell named after it, as klayout-pex writes it when
+# it is given the schematic: a call of the local subcircuit and, for the
+# npn13G2, an empty one beside the device itself.
+KPEX = """* NGSPICE file created by KLayout-PEX
+.SUBCKT cell VEE Y A
+X$1 Y A \\$3 VEE npn13G2
+X$1 Y A \\$3 VEE npn13G2 le=9e-07 we=7e-08 Nx=1 m=1
+X$2 \\$3 VEE VEE rppd
+Cext_1 \\$3 A 0.25f
+Cext_2 Y VEE 1.5f
+.ENDS cell
+
+.SUBCKT rppd \\$1 \\$2 sub!
+X$1 \\$1 \\$2 sub! rppd w=1e-06 l=2e-06 ps=0 b=0 m=1
+.ENDS rppd
+
+.SUBCKT npn13G2 \\$1 \\$2 \\$3 sub!
+.ENDS npn13G2
+"""
+
+
+def write_pair(folder, kpex_text):
+    (folder / "schematic.spice").write_text(SCHEMATIC)
+    (folder / "kpex.spice").write_text(kpex_text)
+    return folder / "kpex.spice", folder / "schematic.spice"
+
+
+def test_kpex_netlist_is_flattened_in_schematic_port_order(tmp_path):
+    raw, schematic = write_pair(tmp_path, KPEX)
+    lines = kpex.convert(raw, "cell", schematic, tmp_path / "cell.spice").read_text().splitlines()
+    assert ".subckt cell A Y VEE" in lines
+    assert "X0 Y A n3 VEE npn13G2 Nx=1 m=1" in lines
+    assert "X1 n3 VEE VEE rppd w=1e-06 l=2e-06 b=0 m=1" in lines
+    assert "C0 n3 A 2.5e-16" in lines and "C1 Y VEE 1.5e-15" in lines
+
+
+def test_missing_kpex_netlist_fails(tmp_path):
+    (tmp_path / "schematic.spice").write_text(SCHEMATIC)
+    with pytest.raises(kpex.KpexError, match="no klayout-pex netlist"):
+        kpex.convert(tmp_path / "absent.spice", "cell", tmp_path / "schematic.spice", tmp_path / "cell.spice")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Cext_2 Y VEE 1.5f", "Cext_2 Y VEE 1.5x"), "is not a number"),
+    (("Cext_2 Y VEE 1.5f", "Cext_2 Y VEE"), "expected NAME NODE NODE VALUE"),
+    (("Cext_2 Y VEE 1.5f", "M1 Y A VEE VEE nmos"), "unexpected statement"),
+    (("X$2 \\$3 VEE VEE rppd", "X$2 \\$3 VEE VEE rhigh w=1u l=1u"), "no kit device"),
+    (("X$2 \\$3 VEE VEE rppd", ""), "devices differ"),
+    ((".SUBCKT cell VEE Y A", ".SUBCKT other VEE Y A"), "no .SUBCKT cell"),
+    ((".SUBCKT cell VEE Y A", ".SUBCKT cell VEE Y A B"), "ports VEE Y A B differ"),
+    ((".ENDS npn13G2", ""), "has no .ENDS"),
+])
+def test_garbled_kpex_netlist_fails(tmp_path, change, message):
+    raw, schematic = write_pair(tmp_path, KPEX.replace(*change))
+    with pytest.raises(kpex.KpexError, match=message):
+        kpex.convert(raw, "cell", schematic, tmp_path / "cell.spice")
+
+
+def test_kpex_netlist_without_parasitics_fails(tmp_path):
+    text = "\n".join(line for line in KPEX.splitlines() if not line.startswith("Cext"))
+    raw, schematic = write_pair(tmp_path, text)
+    with pytest.raises(kpex.KpexError, match="no parasitic capacitance"):
+        kpex.convert(raw, "cell", schematic, tmp_path / "cell.spice")
+
+
+def test_kpex_not_installed_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(kpex, "ROOT", tmp_path)
+    with pytest.raises(kpex.KpexError, match="run make pex-venv"):
+        kpex.extract(CELL, BUILT["gds"], BUILT["schematic"], tmp_path / "run")
