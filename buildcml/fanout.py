@@ -2,7 +2,6 @@
 # fanout.py                   FO1 and FO2 stage bench
 # ---------------------------------------------------------------------------
 
-import dataclasses
 import inspect
 import itertools
 import math

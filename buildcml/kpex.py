@@ -8,8 +8,11 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
+import klayout.db as db
+
 from buildcml import kit, netlist
 from buildcml.errors import BuildError
+from buildcml.layers import ROUTING
 
 ROOT = Path(__file__).resolve().parent.parent
 TIME_LIMIT = 600
@@ -213,6 +216,27 @@ def convert(raw, cell, schematic, out):
 # Running
 # ---------------------------------------------------------------------------
 
+def merged_layout(gds, cell, out):
+    """A flat copy of the layout with its Metal5 merged."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise KpexError(f"{gds}: no cell {cell}")
+
+    # The MIM extractor of klayout-pex drops a cap_cmim whose bottom plate is
+    # more than one Metal5 polygon, as where a Via4 landing pad lies on the
+    # plate, so the plate and its pads are merged into one shape first.
+    top.flatten(-1, True)
+    shapes = top.shapes(layout.layer(*ROUTING["Metal5"][0]))
+    region = db.Region(shapes).merged()
+    shapes.clear()
+    shapes.insert(region)
+
+    layout.write(str(out))
+    return Path(out)
+
+
 def executable():
     path = ROOT / ".venv-pex" / "bin" / "kpex"
     if not path.is_file():
@@ -231,7 +255,8 @@ def extract(cell, gds, schematic, run_dir):
     raw.unlink(missing_ok=True)
 
     kit_dir = kit.kit_dir()
-    command = [str(executable()), "extract", "--pdk", kit.KIT_NAME, "--gds", str(gds.resolve()), "--cell", cell,
+    flat = merged_layout(gds, cell, folder / f"{cell}.gds")
+    command = [str(executable()), "extract", "--pdk", kit.KIT_NAME, "--gds", str(flat.resolve()), "--cell", cell,
                *OPTIONS, "--out-dir", str(folder.resolve()), "--out-netlist", str(raw.resolve())]
     environment = dict(os.environ, PDK_ROOT=str(kit_dir.parent), PDK=kit.KIT_NAME)
     log = folder / "kpex.log"

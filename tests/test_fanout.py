@@ -6,6 +6,7 @@ import json
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
@@ -372,3 +373,23 @@ def test_kpex_not_installed_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kpex, "ROOT", tmp_path)
     with pytest.raises(kpex.KpexError, match="run make pex-venv"):
         kpex.extract(CELL, BUILT["gds"], BUILT["schematic"], tmp_path / "run")
+
+
+def test_kpex_layout_has_one_metal5_polygon_per_plate(tmp_path):
+    # a MIM bottom plate in its own cell and a Via4 landing pad on it at top
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal5 = layout.layer(67, 0)
+    plate = layout.create_cell("cmim")
+    plate.shapes(metal5).insert(db.Box(0, 0, 4800, 4800))
+    top = layout.create_cell("cell")
+    top.insert(db.CellInstArray(plate.cell_index(), db.Trans()))
+    top.shapes(metal5).insert(db.Box(1200, 1200, 1970, 1970))
+    layout.write(str(tmp_path / "cell.gds"))
+
+    flat = db.Layout()
+    flat.read(str(kpex.merged_layout(tmp_path / "cell.gds", "cell", tmp_path / "flat.gds")))
+    shapes = flat.cell("cell").shapes(flat.layer(67, 0))
+    assert shapes.size() == 1 and [cell.name for cell in flat.each_cell()] == ["cell"]
+    with pytest.raises(kpex.KpexError, match="no cell other"):
+        kpex.merged_layout(tmp_path / "cell.gds", "other", tmp_path / "other.gds")
