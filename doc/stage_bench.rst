@@ -81,3 +81,150 @@ Magic attaches every npn13G2 terminal to the label node of its net, and for a
 pin net that node is the pin. The pin-to-load resistance is therefore the
 resistance in the load path of the simulated cell, and it includes Magic's
 own resistance of the rppd head.
+
+4. Gate bench
+=============
+
+``buildcml sim`` runs cml_and2 and cml_aoi21 in the same chain as the
+buffer: a driver, the cell under test and one (FO1) or two (FO2) loads, all
+copies of the gate. Each input pair is switched in turn. The driver takes
+the ideal edge on that pair, its Y and Y_N drive the same pair of the cell
+under test, and the outputs of the cell under test drive the same pair of
+the loads. In the extracted column each joint is the Metal3 pi section of
+section 1, as long as the distance from Y to the switched input pin of the
+next cell. The schematic column joins the cells directly.
+
+The other inputs are held by ideal sources at VCC (1) or VCC − 300 mV (0),
+the complement pin at the other level. The bench takes the first setting,
+counting up from all inputs low, at which the switched input moves Y, and
+refuses any setting at which it would not, by the functions in
+``buildcml.cells.FUNCTIONS``. The settings are given in the table below.
+
+=========  ========  ===============  ==============
+Cell       Switched  Held             Sense
+=========  ========  ===============  ==============
+cml_and2   A         B = 1            non-inverting
+cml_and2   B         A = 1            non-inverting
+cml_aoi21  A1        A2 = 1, B = 0    inverting
+cml_aoi21  A2        A1 = 1, B = 0    inverting
+cml_aoi21  B         A1 = 0, A2 = 0   inverting
+=========  ========  ===============  ==============
+
+An inverting stage still drives the true pin of the next stage from Y. The
+stimulus then starts high, so that the true input of the cell under test
+rises first as in the buffer, and the delays run from a rising input to a
+falling output of the same sense (A1 to Y, A1_N to Y_N).
+
+The cell under test is fed from its own VCC source, and its power is VCC
+times the time average of that source's current over the whole run. It
+counts the load resistors, the tail and any level-shift followers of the
+cell. For every switched input and fanout the bench prints the four
+single-ended delays, the two differential delays, the worst single-ended
+delay, the swing of Y and of Y_N and the power. cml_buf_x1 keeps its stage
+table and prints the swing and power rows below it. The ``--signoff`` figures
+of the buffer are unchanged, and no power is measured there.
+
+The figures at the three corners are given in the table below, from the
+extracted column, with the schematic's worst FO1 delay for comparison. They
+come from ``buildcml sim CELL --corner CORNER`` on commit 4b5e14f. The
+swing is the smaller of Y and Y_N at FO1, and the power is that at FO1.
+
+=========  =====  ======  ==========  ========  ========  ========  ========
+Cell       Input  Corner  Schematic   FO1       FO2       Swing     Power
+                          FO1
+=========  =====  ======  ==========  ========  ========  ========  ========
+cml_and2   A      typ     2.55 ps     3.46 ps   5.38 ps   293 mV    13.6 mW
+cml_and2   B      typ     4.15 ps     6.36 ps   6.95 ps   293 mV    13.6 mW
+cml_aoi21  A1     typ     4.16 ps     6.93 ps   7.66 ps   284 mV    25.5 mW
+cml_aoi21  A2     typ     6.80 ps     11.91 ps  12.38 ps  283 mV    25.5 mW
+cml_aoi21  B      typ     2.56 ps     4.01 ps   5.38 ps   287 mV    25.5 mW
+cml_and2   A      slow    3.26 ps     4.30 ps   6.47 ps   307 mV    12.5 mW
+cml_and2   B      slow    5.34 ps     7.58 ps   8.28 ps   307 mV    12.5 mW
+cml_aoi21  A1     slow    5.53 ps     8.64 ps   9.54 ps   295 mV    22.9 mW
+cml_aoi21  A2     slow    8.66 ps     14.21 ps  14.81 ps  294 mV    22.9 mW
+cml_aoi21  B      slow    3.22 ps     4.92 ps   6.47 ps   301 mV    22.9 mW
+cml_and2   A      fast    2.08 ps     2.89 ps   4.59 ps   275 mV    15.0 mW
+cml_and2   B      fast    3.32 ps     5.60 ps   6.10 ps   275 mV    15.0 mW
+cml_aoi21  A1     fast    3.23 ps     5.73 ps   6.35 ps   266 mV    28.8 mW
+cml_aoi21  A2     fast    5.43 ps     10.15 ps  10.55 ps  266 mV    28.8 mW
+cml_aoi21  B      fast    2.04 ps     3.44 ps   4.56 ps   269 mV    28.7 mW
+=========  =====  ======  ==========  ========  ========  ========  ========
+
+At typ cml_buf_x1 takes 5.74 mW extracted and 5.93 mW in the schematic. The
+8.8 Ω of wiring in series with the extracted tail resistor lowers the tail
+current, while VB comes from the replica of the drawn tail.
+
+The A2 input of cml_aoi21 is the slowest path of the library. Its extracted
+FO1 delay is 1.75 times the schematic's, and klayout-pex, which extracts no
+resistance, finds 1.63 times (section 5). Most of the added delay therefore
+comes from wiring capacitance on that path.
+
+5. klayout-pex comparison
+=========================
+
+``buildcml sim CELL --pex klayout-pex`` extracts the cell with klayout-pex
+and runs the gate bench on that netlist beside the schematic. The result is
+a second opinion on the signoff extraction only. The Liberty views and
+sign-off use ``signoff extract``.
+
+klayout-pex 0.6.12 runs from ``.venv-pex`` in ``build/sim/CELL/CORNER/kpex``
+with ``PDK_ROOT`` and ``PDK=ihp-sg13g2`` set, as follows.
+
+.. code-block:: none
+
+   kpex extract --pdk ihp-sg13g2 --cell CELL
+                --gds build/sim/CELL/CORNER/kpex/CELL.gds
+                --2.5D --mode CC --blackbox true
+                --cache-lvs false --threads 1
+                --out-dir build/sim/CELL/CORNER/kpex
+                --out-netlist build/sim/CELL/CORNER/kpex/CELL.kpex.spice
+
+The 2.5D engine extracts the capacitance of every net to ground (VEE) and
+to its neighbours. It refuses ``--mode RC`` on these cells, because its
+SG13G2 technology has no layer for the HBT emitter window (EmWind), so the
+netlist holds no wiring resistance. ``--blackbox true`` keeps the MIM
+capacitor as a cap_cmim device. Without it the engine counts the MIM plate
+as 20.5 fF of wiring. The engine reads the SG13G2 layer stack and LVS deck
+that ship with klayout-pex. Neither can be pointed at the files of the kit
+under ``PDK_ROOT``.
+
+klayout-pex is given a flat copy of the layout with its Metal5 merged,
+``build/sim/CELL/CORNER/kpex/CELL.gds``. Its MIM extractor drops a cap_cmim
+whose bottom plate is more than one Metal5 polygon, and two of the three
+plates of cml_aoi21 carry a Via4 landing pad as a second polygon.
+
+The netlist is rewritten as one ``.subckt CELL`` in the port order of the
+schematic, with the kit's npn13G2 (Nx), rppd and rsil (w, l, b) and
+cap_cmim (w, l). A layout cell that klayout-pex writes as a subcircuit
+named after its device is flattened into the cell. le and we of the npn13G2
+are dropped, because the model scales with Nx alone, and postsim stays 0,
+so the rppd model keeps its head resistance. The count of each device must
+equal that of the schematic, and a netlist with no capacitance is refused.
+
+``tests/test_sim_pex.py`` runs both extractions of cml_buf_x1 at typ through
+the gate bench on one core and holds the klayout-pex delay within a factor
+of 2 of the signoff one. The figures below are from that test on commit
+47d1a75, which took 34 s on one core.
+
+==========  =========  ============  ======
+Fanout      signoff    klayout-pex   Ratio
+==========  =========  ============  ======
+FO1         3.015 ps   3.020 ps      1.002
+FO2         4.122 ps   3.964 ps      0.962
+==========  =========  ============  ======
+
+The two agree within 4%. klayout-pex has no pin-to-load or RE series
+resistance, so its output swing equals the schematic's (297.7 mV at FO1
+against 296.7 mV extracted), and its extra delay comes from capacitance
+alone. The gates compare as in the table below, worst FO1 delay at typ,
+from ``buildcml sim CELL --pex klayout-pex`` on the same commit.
+
+=========  =====  =========  ============
+Cell       Input  signoff    klayout-pex
+=========  =====  =========  ============
+cml_and2   A      3.46 ps    3.38 ps
+cml_and2   B      6.36 ps    6.33 ps
+cml_aoi21  A1     6.93 ps    6.50 ps
+cml_aoi21  A2     11.91 ps   11.11 ps
+cml_aoi21  B      4.01 ps    3.88 ps
+=========  =====  =========  ============
