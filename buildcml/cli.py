@@ -162,7 +162,12 @@ def _sim(args):
             run_root = Path(os.environ["SIGNOFF_DIR"]) / "stage"
         except KeyError as missing:
             raise BuildError(f"--signoff needs {missing.args[0]} in the environment") from None
-        figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root)
+        if args.cell == STAGE_CELL:
+            figures = fanout.stage_bench(args.cell, extracted, schematic, header, macro, kit.tech_lef(), run_root)
+        else:
+            columns = [fanout.Column("schematic", schematic, wired=False), fanout.Column("extracted", extracted, wired=True)]
+            found = fanout.gate_bench(args.cell, columns, schematic, header, macro, kit.tech_lef(), run_root)
+            figures = fanout.gate_ratios(args.cell, found)
         print_figures(figures)
         return 0
 

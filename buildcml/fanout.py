@@ -460,6 +460,23 @@ def gate_bench(cell, columns, schematic, header, macro_path, tech_lef, run_root,
     return figures
 
 
+def gate_ratios(cell, figures, laid="extracted", drawn="schematic"):
+    """Delay ratio of each input at FO1 and FO2, and the worst over the inputs."""
+    found = {}
+    for number in FANOUTS:
+        worst = None
+        for pin in function_pins(cell):
+            try:
+                ratio = figures[f"{pin}_fo{number}_{laid}_ps"] / figures[f"{pin}_fo{number}_{drawn}_ps"]
+            except KeyError as missing:
+                raise BuildError(f"{cell}: no figure {missing.args[0]}") from None
+            found[f"{pin}_fo{number}_ratio"] = ratio
+            found[f"{pin}_fo{number}_ps"] = figures[f"{pin}_fo{number}_{laid}_ps"]
+            worst = ratio if worst is None else max(worst, ratio)
+        found[f"fo{number}_ratio"] = worst
+    return found
+
+
 # ---------------------------------------------------------------------------
 # Extraction
 # ---------------------------------------------------------------------------

@@ -159,6 +159,12 @@ FO1 delay is 1.75 times the schematic's, and klayout-pex, which extracts no
 resistance, finds 1.63 times (section 5). Most of the added delay therefore
 comes from wiring capacitance on that path.
 
+signoff runs the gate bench as the ``stage_and2`` and ``stage_aoi21``
+benches at typ (``buildcml sim CELL --signoff``), and holds the worst FO1
+delay ratio over the inputs of each gate to the budget of 1.25 in the rows
+delay_ratio_and2 and delay_ratio_aoi21. Both miss (1.534 and 1.750) and
+stand in ``signoff/pending`` until the two layouts are redrawn.
+
 5. klayout-pex comparison
 =========================
 

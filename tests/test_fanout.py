@@ -393,3 +393,32 @@ def test_kpex_layout_has_one_metal5_polygon_per_plate(tmp_path):
     assert shapes.size() == 1 and [cell.name for cell in flat.each_cell()] == ["cell"]
     with pytest.raises(kpex.KpexError, match="no cell other"):
         kpex.merged_layout(tmp_path / "cell.gds", "other", tmp_path / "other.gds")
+
+
+# ---------------------------------------------------------------------------
+# Gate delay ratios for signoff
+# ---------------------------------------------------------------------------
+
+def gate_figures(first, second):
+    """cml_and2 figures with A and B at the given extracted FO1 delays, schematic 2 ps each."""
+    figures = {}
+    for pin, laid in (("A", first), ("B", second)):
+        for number in fanout.FANOUTS:
+            figures[f"{pin}_fo{number}_extracted_ps"] = laid * number
+            figures[f"{pin}_fo{number}_schematic_ps"] = 2.0 * number
+    return figures
+
+
+@pytest.mark.parametrize("first, second", [(2.4, 3.0), (3.0, 2.4)])
+def test_gate_ratio_is_the_worst_input_in_either_order(first, second):
+    found = fanout.gate_ratios("cml_and2", gate_figures(first, second))
+    assert found["fo1_ratio"] == pytest.approx(1.5)
+    assert found["A_fo1_ratio"] == pytest.approx(first / 2.0)
+    assert found["B_fo1_ps"] == pytest.approx(second)
+
+
+def test_gate_ratio_with_a_missing_figure_fails():
+    figures = gate_figures(2.4, 3.0)
+    del figures["B_fo2_schematic_ps"]
+    with pytest.raises(BuildError, match="B_fo2_schematic_ps"):
+        fanout.gate_ratios("cml_and2", figures)
