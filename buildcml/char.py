@@ -209,7 +209,7 @@ def operating(cell, extracted, corner, run_dir):
 
 
 def check_levels(result):
-    """Each vector must give its function, with the outputs a full swing apart."""
+    """Each vector must give its function, with the outputs at least half the nominal swing apart."""
     names = inputs(result.cell)
     for point in result.points:
         wanted = value(result.cell, dict(zip(names, point.vector)))

@@ -287,3 +287,15 @@ def test_arc_deck_runs_every_point_in_one_process(tmp_path):
 def test_deck_needs_its_netlists(tmp_path):
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.arc_deck(char.arcs("cml_buf_x1")[0], tmp_path, kit.corner("typ"), 3.66)
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled"])
+def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch, broken):
+    (tmp_path / "cml_buf_x1.spice").write_text(".subckt cml_buf_x1 A A_N Y Y_N VB VCC VEE\n.ends\n")
+    (tmp_path / "cml_bias.spice").write_text(".subckt cml_bias VB VCC VEE\n.ends\n")
+    lines = ["p0_y = 3.66", "p0_y_n = 3.95", "p0_vb = 1.14", "p0_power = 5.5e-3",
+             "p1_y = 3.95", "p1_y_n = 3.66", "p1_vb = 1.14", "p1_power = 5.5e-3"]
+    lines[5] = "p1_y_n = 3.6x" if broken == "garbled" else ""
+    monkeypatch.setattr(char.spice, "run", lambda *args, **kwargs: "\n".join(lines))
+    with pytest.raises(BuildError, match=broken):
+        char.operating("cml_buf_x1", tmp_path, kit.corner("typ"), tmp_path / "op")
