@@ -22,9 +22,11 @@ BANNER = """\
 // ---------------------------------------------------------------------------
 """
 
+# The primitive has a file of its own, as the kit keeps its primitives, so
+# that Yosys, which reads no primitive, can read each cell file.
+PRIMITIVES = "buildcml_udp"
+
 PAIR = """\
-`ifndef BUILDCML_PAIR
-`define BUILDCML_PAIR
 // A pair reads as a level only while its two wires differ.
 primitive buildcml_pair (level, true_pin, complement);
   output level;
@@ -36,7 +38,6 @@ primitive buildcml_pair (level, true_pin, complement);
     1 1 : x ;
   endtable
 endprimitive
-`endif
 """
 
 
@@ -77,8 +78,9 @@ def delays(cell, library, load):
             what = f"{cell.args[0]} {output} from {related}"
             rise = liberty.read_table(timing.one("cell_rise"), library, what).at(SLEW, load)
             fall = liberty.read_table(timing.one("cell_fall"), library, what).at(SLEW, load)
-            polarity = "+" if sense == "positive_unate" else "-"
-            lines.append(f"    ({related} {polarity}=> {output}) = ({rise * 1e12:.3f}, {fall * 1e12:.3f});")
+            # The path carries no polarity: rise and fall follow the output
+            # either way, and Yosys reads no polarity operator.
+            lines.append(f"    ({related} => {output}) = ({rise * 1e12:.3f}, {fall * 1e12:.3f});")
     return lines
 
 
@@ -117,10 +119,12 @@ def render(cell, library, load):
     name = cell.args[0]
     body = gate(cell, library, load) if pins(cell, "output") else plain(cell)
     text = [BANNER.format(file=f"{name}.v").rstrip("\n"), "", "`timescale 1ps/1fs", ""]
-    if pins(cell, "output"):
-        text += [PAIR.rstrip("\n"), ""]
     text += ["`celldefine", *body, "`endcelldefine"]
     return "\n".join(text) + "\n"
+
+
+def render_primitives():
+    return "\n".join([BANNER.format(file=f"{PRIMITIVES}.v").rstrip("\n"), "", PAIR.rstrip("\n")]) + "\n"
 
 
 def load_of(library):
@@ -136,11 +140,13 @@ def write_all(lib_path, out_dir):
     load = load_of(library)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    written = []
+    primitives = out / f"{PRIMITIVES}.v"
+    primitives.write_text(render_primitives())
+    written = [primitives]
     for cell in library.all("cell"):
         path = out / f"{cell.args[0]}.v"
         path.write_text(render(cell, library, load))
         written.append(path)
-    if not written:
+    if len(written) == 1:
         raise VerilogError(f"{lib_path}: no cells")
     return written

@@ -112,14 +112,19 @@ internal_power.
 4. Verilog
 ==========
 
-Each model decodes every input pair through a user primitive that reads 1
-for (1, 0), 0 for (0, 1) and x for the two states in which the wires agree,
-and the outputs follow the Liberty function of the decoded levels. The
-``specify`` delays are the typical tables read at a 5 ps input transition
-with one cml_buf_x1 input (its pin A capacitance) as the load, for each
-arc of the Liberty. The supply pins VB, VCC and VEE appear only under
-``USE_POWER_PINS``. cml_bias and cml_tap have models with the supply pins
-only.
+Each model decodes every input pair through the user primitive
+buildcml_pair, which reads 1 for (1, 0), 0 for (0, 1) and x for the two
+states in which the wires agree, and the outputs follow the Liberty function
+of the decoded levels. The primitive has a file of its own,
+``verilog/buildcml_udp.v``, as the kit keeps its primitives apart, so that
+Yosys, which reads no primitive, can read every cell file with
+``read_verilog -lib``. A simulator takes both files. The ``specify`` delays
+are the typical tables read at a 5 ps input transition with one cml_buf_x1
+input (its pin A capacitance) as the load, for each arc of the Liberty. The
+paths carry no polarity operator, which Yosys does not read, and rise and
+fall follow the output either way. The supply pins VB, VCC and VEE appear
+only under ``USE_POWER_PINS``. cml_bias and cml_tap have models with the
+supply pins only.
 
 5. Sign-off
 ===========

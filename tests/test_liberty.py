@@ -154,14 +154,22 @@ def test_specify_delay_is_the_table_at_its_point(tmp_path):
     path = tmp_path / "cml_typ.lib"
     path.write_text(liberty.render(library()))
     written = {file.name: file.read_text() for file in verilog.write_all(path, tmp_path / "verilog")}
-    assert set(written) == {"cml_buf_x1.v", "cml_bias.v", "cml_tap.v"}
+    assert set(written) == {"buildcml_udp.v", "cml_buf_x1.v", "cml_bias.v", "cml_tap.v"}
     # The load is the mean input capacitance of A, 9.55 fF, which lies 1.55
     # of 12 fF past column 1, and the slew 5 ps is row 1. cell_rise starts
     # at 3 ps, so it gives 3 + 1 + 2 * (1 + 1.55 / 12) ps, and cell_fall
     # 1 ps more.
     rise = 3 + 1 + 2 * (1 + 1.55 / 12)
-    assert f"(A +=> Y) = ({rise:.3f}, {rise + 1:.3f});" in written["cml_buf_x1.v"]
-    assert f"(A_N -=> Y) = ({rise:.3f}, {rise + 1:.3f});" in written["cml_buf_x1.v"]
+    assert f"(A => Y) = ({rise:.3f}, {rise + 1:.3f});" in written["cml_buf_x1.v"]
+    assert f"(A_N => Y) = ({rise:.3f}, {rise + 1:.3f});" in written["cml_buf_x1.v"]
+
+
+def test_yosys_reads_each_cell_model(tmp_path):
+    path = tmp_path / "cml_typ.lib"
+    path.write_text(liberty.render(library()))
+    files = [str(file) for file in verilog.write_all(path, tmp_path) if file.stem != verilog.PRIMITIVES]
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {' '.join(files)}"], capture_output=True, text=True)
+    assert done.returncode == 0 and not done.stdout.strip() and not done.stderr.strip(), done.stdout + done.stderr
 
 
 def test_verilog_function_refuses_strangers():
@@ -190,7 +198,7 @@ module bench;
 endmodule
 """)
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench),
-                    str(tmp_path / "cml_buf_x1.v")], check=True)
+                    str(tmp_path / "buildcml_udp.v"), str(tmp_path / "cml_buf_x1.v")], check=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True)
     assert done.stdout.split() == ["10", "01", "xx"]
 

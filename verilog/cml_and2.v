@@ -4,21 +4,6 @@
 
 `timescale 1ps/1fs
 
-`ifndef BUILDCML_PAIR
-`define BUILDCML_PAIR
-// A pair reads as a level only while its two wires differ.
-primitive buildcml_pair (level, true_pin, complement);
-  output level;
-  input true_pin, complement;
-  table
-    1 0 : 1 ;
-    0 1 : 0 ;
-    0 0 : x ;
-    1 1 : x ;
-  endtable
-endprimitive
-`endif
-
 `celldefine
 module cml_and2 (A, A_N, B, B_N, Y, Y_N
 `ifdef USE_POWER_PINS
@@ -39,14 +24,14 @@ module cml_and2 (A, A_N, B, B_N, Y, Y_N
   assign Y_N = ~(level_A & level_B);
 
   specify
-    (A +=> Y) = (3.270, 3.480);
-    (A_N -=> Y) = (3.270, 3.480);
-    (B +=> Y) = (4.890, 5.817);
-    (B_N -=> Y) = (4.890, 5.817);
-    (A -=> Y_N) = (2.854, 3.098);
-    (A_N +=> Y_N) = (2.854, 3.098);
-    (B -=> Y_N) = (5.366, 7.344);
-    (B_N +=> Y_N) = (5.366, 7.344);
+    (A => Y) = (3.270, 3.480);
+    (A_N => Y) = (3.270, 3.480);
+    (B => Y) = (4.890, 5.817);
+    (B_N => Y) = (4.890, 5.817);
+    (A => Y_N) = (2.854, 3.098);
+    (A_N => Y_N) = (2.854, 3.098);
+    (B => Y_N) = (5.366, 7.344);
+    (B_N => Y_N) = (5.366, 7.344);
   endspecify
 endmodule
 `endcelldefine

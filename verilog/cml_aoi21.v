@@ -4,21 +4,6 @@
 
 `timescale 1ps/1fs
 
-`ifndef BUILDCML_PAIR
-`define BUILDCML_PAIR
-// A pair reads as a level only while its two wires differ.
-primitive buildcml_pair (level, true_pin, complement);
-  output level;
-  input true_pin, complement;
-  table
-    1 0 : 1 ;
-    0 1 : 0 ;
-    0 0 : x ;
-    1 1 : x ;
-  endtable
-endprimitive
-`endif
-
 `celldefine
 module cml_aoi21 (A1, A1_N, A2, A2_N, B, B_N, Y, Y_N
 `ifdef USE_POWER_PINS
@@ -40,18 +25,18 @@ module cml_aoi21 (A1, A1_N, A2, A2_N, B, B_N, Y, Y_N
   assign Y_N = (level_A1 & level_A2) | level_B;
 
   specify
-    (A1 -=> Y) = (5.365, 5.698);
-    (A1_N +=> Y) = (5.365, 5.698);
-    (A2 -=> Y) = (8.690, 10.730);
-    (A2_N +=> Y) = (8.690, 10.730);
-    (B -=> Y) = (3.430, 3.615);
-    (B_N +=> Y) = (3.430, 3.615);
-    (A1 +=> Y_N) = (5.963, 6.797);
-    (A1_N -=> Y_N) = (5.963, 6.797);
-    (A2 +=> Y_N) = (8.652, 9.753);
-    (A2_N -=> Y_N) = (8.652, 9.753);
-    (B +=> Y_N) = (2.780, 3.341);
-    (B_N -=> Y_N) = (2.780, 3.341);
+    (A1 => Y) = (5.365, 5.698);
+    (A1_N => Y) = (5.365, 5.698);
+    (A2 => Y) = (8.690, 10.730);
+    (A2_N => Y) = (8.690, 10.730);
+    (B => Y) = (3.430, 3.615);
+    (B_N => Y) = (3.430, 3.615);
+    (A1 => Y_N) = (5.963, 6.797);
+    (A1_N => Y_N) = (5.963, 6.797);
+    (A2 => Y_N) = (8.652, 9.753);
+    (A2_N => Y_N) = (8.652, 9.753);
+    (B => Y_N) = (2.780, 3.341);
+    (B_N => Y_N) = (2.780, 3.341);
   endspecify
 endmodule
 `endcelldefine

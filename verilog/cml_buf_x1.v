@@ -4,21 +4,6 @@
 
 `timescale 1ps/1fs
 
-`ifndef BUILDCML_PAIR
-`define BUILDCML_PAIR
-// A pair reads as a level only while its two wires differ.
-primitive buildcml_pair (level, true_pin, complement);
-  output level;
-  input true_pin, complement;
-  table
-    1 0 : 1 ;
-    0 1 : 0 ;
-    0 0 : x ;
-    1 1 : x ;
-  endtable
-endprimitive
-`endif
-
 `celldefine
 module cml_buf_x1 (A, A_N, Y, Y_N
 `ifdef USE_POWER_PINS
@@ -38,10 +23,10 @@ module cml_buf_x1 (A, A_N, Y, Y_N
   assign Y_N = ~level_A;
 
   specify
-    (A +=> Y) = (2.584, 3.185);
-    (A_N -=> Y) = (2.584, 3.185);
-    (A -=> Y_N) = (2.652, 3.214);
-    (A_N +=> Y_N) = (2.652, 3.214);
+    (A => Y) = (2.584, 3.185);
+    (A_N => Y) = (2.584, 3.185);
+    (A => Y_N) = (2.652, 3.214);
+    (A_N => Y_N) = (2.652, 3.214);
   endspecify
 endmodule
 `endcelldefine

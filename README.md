@@ -97,7 +97,7 @@ related ground pin, so the Liberty thresholds sit at the middle of the swing.
 | Liberty, slow        | `lib/cml_slow.lib`             | `buildcml char`, wcs, 3.871 V, 100 °C |
 | Liberty, fast        | `lib/cml_fast.lib`             | `buildcml char`, bcs, 4.029 V, 0 °C   |
 | Differential delays  | `lib/cml_CORNER.crossing.csv`  | `buildcml char`, beside the single-ended ones |
-| Verilog              | `verilog/CELL.v`               | `buildcml verilog`, delays from the typical Liberty |
+| Verilog              | `verilog/CELL.v`, `verilog/buildcml_udp.v` | `buildcml verilog`, delays from the typical Liberty |
 | LEF                  | `lef/CELL.lef`, `lef/cml_site.lef` | `buildcml lef`                   |
 
 ## 3. Set-up and use
