@@ -37,7 +37,7 @@ operating points with the inputs driven 300 mV apart. Liberty states it as a
 voltage_map entry ``VL_<cell>`` and a pg_pin ``VL`` of type internal_ground,
 so that the 50% thresholds of the library sit at the middle of each gate's
 own swing. The pseudo-grounds above are those of cml_buf_x1, and the other
-two gates lie within 5 mV of it. VB is a pg_pin of type internal_power,
+two gates lie within 6 mV of it. VB is a pg_pin of type internal_power,
 since the LEF treats it as a rail, and its voltage_map entry is the VB that
 cml_bias sets at that corner.
 
@@ -62,11 +62,13 @@ ngspice process, on one thread, runs the 16 points of one such table. Each
 point is two transients, one in which the true input rises and one in which
 it falls, both wires of the pair moving together between the pseudo-ground
 and VCC, and both outputs are measured in each. Every transient starts from
-the operating point of the state before its edge. The nodes of a path that
-is off drift for nanoseconds in cml_aoi21, and when the falling edge of A2
-followed the rising one after 160 ps, its Y_N fall was up to 1.7 ps faster
-than signoff measured after its own longer dwell. A table entry is the
-slowest of the held states, which is what signoff holds a table to. The run folders are
+the operating point of the state before its edge. When the falling edge of
+A2 on cml_aoi21 instead followed the rising one after 160 ps, its Y_N fall
+came out up to 1.7 ps faster than signoff measured after its own dwell of
+about 2 ns. From the operating point it lies within 0.8 ps of signoff's, so
+the delay depends on how long the state before the edge was held. Which
+nodes are slow to settle was not isolated. A table entry is the slowest of
+the held states, which is what signoff holds a table to. The run folders are
 ``build/char/CORNER/CELL/ARC``, one to a worker, and the number of workers
 is the number of cores that the process may use.
 
@@ -80,11 +82,12 @@ A delay runs from the input's 50% point to the output's 50% point, both
 single-ended at the middle between the pseudo-ground and VCC, which are the
 points that signoff simulates again. A transition runs between 20% and 80%
 of the edge as it was made, from the level settled before the input moved
-to the level settled before the next edge. The levels of a gate move a few
-mV with the path that carries its current (cml_aoi21 keeps Y 8 mV under VCC
-in the states in which its bleed resistors draw through that load), and at
-50 fF a threshold taken from the pseudo-ground instead lands in the slow
-tail of the edge. Beside each single-ended delay the delay between the zero
+to the level settled at the end of the run. The levels of a gate move a few
+mV with the path that carries its current. In the operating points of
+cml_aoi21 the high output sits 6 to 8 mV under VCC while B is 0 and about
+1 mV under it while B is 1. With thresholds taken from the pseudo-ground,
+three transitions of cml_aoi21 at the slow corner and 50 fF came out 11%
+over the ones that signoff measured on the edges as made. Beside each single-ended delay the delay between the zero
 crossings of the input and output differences is recorded in
 ``lib/cml_CORNER.crossing.csv``, one row for each input, output edge and
 kind, with the 16 points in index order.
@@ -104,10 +107,10 @@ cell_leakage_power            static power from VCC and the input sources,
 max_capacitance               50 fF, the largest load of the tables
 ============================  ===============================================
 
-CML draws its tail current whatever the inputs do, and a rising output takes
-the charge that a falling one gives back to the tail, so the energy of an
-edge beyond the static power is small. The Liberty therefore carries no
-internal_power.
+The Liberty carries no internal_power. A CML gate draws its tail and
+follower currents whatever its inputs do, and the static power stands for
+its power here. The energy of an edge above that was not characterised, so
+signoff's energy check has nothing to compare.
 
 4. Verilog
 ==========
@@ -139,3 +142,29 @@ bias bench (the bias_v_rt row) and the tap bench (the tap_rails_apart row,
 at most 1 nA between the rails) stand in for them. The planted fault
 ``aoi21_a1_b`` exchanges A1 with B in the stick file of cml_aoi21 and must
 fail the logic check.
+
+6. Agreement with signoff
+=========================
+
+The figures below come from signoff's arcs check in the ``.ci/run`` of
+commit cfc1483 on all cores, which passed 765 items of 765 over the three
+gates at the three corners. Delays and transitions are held to 5% or 2 ps,
+pin capacitance and static power to a factor of 1.35.
+
+=====================  =======  ===============  ===============================
+Figure                 Items    Median error     Largest error
+=====================  =======  ===============  ===============================
+Delay                  360      0.048 ps         −0.79 ps (−5.8%), cml_aoi21 A2
+                                                 to Y fall, slow, 20 ps and 8 fF
+Transition             360      0.072 ps         +0.49 ps (+4.7%), cml_and2 B to
+                                                 Y_N fall, slow, 20 ps and 8 fF
+=====================  =======  ===============  ===============================
+
+Ten delays and thirteen transitions lie more than 5% from signoff's, all of
+them within the 2 ps floor. The pin capacitances of the level-1 inputs (A of
+cml_buf_x1 and cml_and2, B of cml_aoi21, and their partners) come out 9% to
+12% over the largest value that signoff measured at typ (9.48 against
+8.48 fF on A of cml_buf_x1). The tables take them from the 2 ps edge, and
+signoff from a 50 ps edge. The other inputs, which drive followers, agree
+within 5%. The static power agrees within 0.3% at typ
+(5.554 mW for cml_buf_x1, 13.45 mW for cml_and2, 25.29 mW for cml_aoi21).

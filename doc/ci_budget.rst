@@ -14,7 +14,7 @@ prints its own time, and ``.ci/run`` prints the time of the environments.
 ===============
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
-4f1ce7e, started as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``
+7fb2d1c, started as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``
 on an Intel Xeon at 2.00 GHz, so that the run saw two cores. pip had no cache,
 because HOME was empty. The planned minutes are those of *buildcml
 architecture*, section 11.
@@ -23,30 +23,44 @@ architecture*, section 11.
 Step                                                   Measured    Planned
 =====================================================  ==========  ========
 Environments (``.venv`` and ``.venv-pex``)             100 s       5 min
-Library: netlists, five stick compiles, LEF, decks     29 s        3 min
-Unit tests (362 passed, 1 expected failure)            139 s       2 min
-``signoff run``, whole                                 1310 s      20 min
-Extraction and characterisation                        not built   12 min
+Library: netlists, five stick compiles, LEF, decks     31 s        3 min
+Models: ``buildcml char`` and ``buildcml verilog``     279 s       12 min
+Unit tests (449 passed, 1 expected failure)            187 s       2 min
+``signoff run``, whole                                 1859 s      20 min
 Ring and studies                                       not built   8 min
 Routed block                                           not built   5 min
-Total                                                  26 min 18 s
+Total                                                  40 min 56 s
 =====================================================  ==========  ========
 
-Within ``signoff run`` the spec group took 1091 s. Most of it is the
-headroom bench, twelve runs (three corners at 0 and 100 °C and at 3.871 and
-4.029 V) of four gates' worth of extracted cells in two copies, each run
-about 2 minutes of one core, beside three swing runs, three bias runs and the
-stage bench. The three planted faults took 192 s, abutment of the five cells
-60 s, pex 35 s and drc 22 s. Of the unit tests, the bench tests run the bias,
-swing and a tail check on the schematics at typ (about 15 s), and the LVS
-tests run the kit's deck on four cells.
+The models step runs ``signoff extract`` on the three gates and cml_bias,
+then nine operating-point runs and 24 table runs two at a time. The table
+runs cover three gates at three corners with eight held states, each of 16
+points with two transients, and all take about 11 minutes of one core.
+
+Within ``signoff run`` the spec group took 1670 s, the arcs check 812 s and
+the logic check 584 s, and the three ran side by side, so their times
+overlap. The spec group now holds the gate benches stage_and2 and
+stage_aoi21 beside the headroom bench, whose twelve runs of four gates'
+worth of extracted cells in two copies are still its largest part. The four planted faults took 188 s, abutment of the five cells
+80 s, pex 71 s and drc 35 s. Of the unit tests, the klayout-pex comparison
+runs both extractions of cml_buf_x1 through the gate bench (about 40 s),
+the bench tests run the bias, swing and a tail check on the schematics at
+typ (about 15 s), and the LVS tests run the kit's deck on four cells.
+
+A run of commit cfc1483, which lacks only one unit test and a docstring of
+7fb2d1c, took 15 min 1 s on all eight cores, with the models step at 108 s
+and ``signoff run`` at 551 s.
 
 2. Margin
 =========
 
-The measured run leaves about 34 minutes of the hour for the parts that are
-not built. The plan gives them 25 minutes, and each will be timed the same
-way when it lands. The headroom bench is the largest step so far. On the
+The measured run leaves about 19 minutes of the hour for the ring, its
+studies and the routed block, which the plan gives 13 minutes. Each will be
+timed the same way when it lands. The characterisation and signoff's arcs
+and logic checks grow with each cell and corner, so a gate added later is
+timed against this margin. The headroom bench keeps its 0.5 ps step: on the
 schematics at the fast models, 0 °C and 4.029 V, a 0.5 ps step read the
-largest VCE 1.6 mV under a 0.2 ps run and a 1 ps step 11 mV under, so the
-bench keeps 0.5 ps.
+largest VCE 1.6 mV under a 0.2 ps run and a 1 ps step 11 mV under. The
+characterisation steps at 0.25 ps, which moved no delay or transition of a
+cml_aoi21 table at the slow corner by more than 0.025 ps (0.5%) against
+0.1 ps, and took half the time.
