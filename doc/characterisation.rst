@@ -62,11 +62,13 @@ ngspice process, on one thread, runs the 16 points of one such table. Each
 point is two transients, one in which the true input rises and one in which
 it falls, both wires of the pair moving together between the pseudo-ground
 and VCC, and both outputs are measured in each. Every transient starts from
-the operating point of the state before its edge. When the falling edge of
-A2 on cml_aoi21 instead followed the rising one after 160 ps, its Y_N fall
-came out up to 1.7 ps faster than signoff measured after its own dwell of
-about 2 ns. From the operating point it lies within 0.8 ps of signoff's, so
-the delay depends on how long the state before the edge was held. Which
+the operating point of the state before its edge. An earlier version of
+``buildcml char``, never committed, ran the falling edge of each point 160
+ps after the rising one. signoff's arcs check, run on its tables in the
+working copy, found the Y_N fall of A2 on cml_aoi21 up to 1.7 ps faster
+than its own run after a dwell of about 2 ns. Every delay of the committed
+tables lies within 0.8 ps of signoff's (section 6), so the delay depends on
+how long the state before the edge was held. Which
 nodes are slow to settle was not isolated. A table entry is the slowest of
 the held states, which is what signoff holds a table to. The run folders are
 ``build/char/CORNER/CELL/ARC``, one to a worker, and the number of workers
@@ -83,11 +85,13 @@ single-ended at the middle between the pseudo-ground and VCC, which are the
 points that signoff simulates again. A transition runs between 20% and 80%
 of the edge as it was made, from the level settled before the input moved
 to the level settled at the end of the run. The levels of a gate move a few
-mV with the path that carries its current. In the operating points of
-cml_aoi21 the high output sits 6 to 8 mV under VCC while B is 0 and about
-1 mV under it while B is 1. With thresholds taken from the pseudo-ground,
-three transitions of cml_aoi21 at the slow corner and 50 fF came out 11%
-over the ones that signoff measured on the edges as made. Beside each single-ended delay the delay between the zero
+mV with the path that carries its current. In the operating points that
+``buildcml char`` runs on cml_aoi21 (the layout is that of commit 1f3e1cb)
+the high output sits 6 to 8 mV under VCC while B is 0 and about 1 mV under
+it while B is 1, at typ, slow and fast. The same earlier version took the
+thresholds from the pseudo-ground, and signoff's arcs check on its tables
+found three transitions of cml_aoi21 at the slow corner and 50 fF 11% over
+its own, which are read on the edges as made. Beside each single-ended delay the delay between the zero
 crossings of the input and output differences is recorded in
 ``lib/cml_CORNER.crossing.csv``, one row for each input, output edge and
 kind, with the 16 points in index order.
@@ -136,8 +140,8 @@ signoff's logic check drives the pairs between VCC − 0.29 V and VCC at
 every corner, reads an output below VCC − 0.2 V as 0 and above VCC − 0.1 V
 as 1, and takes VB from a cml_bias on its own supply, as the
 characterisation does. Its input drive stays 0.29 V at every corner, while
-the tables drive each corner's own swing (0.279 to 0.303 V), so the two
-differ by up to 14 mV of drive. cml_bias and cml_tap have no logic, so the
+the tables drive each gate's own swing at each corner (0.276 to 0.306 V in
+the committed Liberty), so the two differ by up to 16 mV of drive. cml_bias and cml_tap have no logic, so the
 bias bench (the bias_v_rt row) and the tap bench (the tap_rails_apart row,
 at most 1 nA between the rails) stand in for them. The planted fault
 ``aoi21_a1_b`` exchanges A1 with B in the stick file of cml_aoi21 and must
@@ -147,24 +151,31 @@ fail the logic check.
 =========================
 
 The figures below come from signoff's arcs check in the ``.ci/run`` of
-commit cfc1483 on all cores, which passed 765 items of 765 over the three
-gates at the three corners. Delays and transitions are held to 5% or 2 ps,
+commit 7fb2d1c on two cores, which passed 765 items of 765 over the three
+gates at the three corners, with the Liberty that is committed. Delays and transitions are held to 5% or 2 ps,
 pin capacitance and static power to a factor of 1.35.
 
 =====================  =======  ===============  ===============================
 Figure                 Items    Median error     Largest error
 =====================  =======  ===============  ===============================
 Delay                  360      0.048 ps         −0.79 ps (−5.8%), cml_aoi21 A2
-                                                 to Y fall, slow, 20 ps and 8 fF
+                                                 to Y fall, slow, 20 ps and 2 fF
 Transition             360      0.072 ps         +0.49 ps (+4.7%), cml_and2 B to
-                                                 Y_N fall, slow, 20 ps and 8 fF
+                                                 Y_N fall, slow, 20 ps and 20 fF
 =====================  =======  ===============  ===============================
 
 Ten delays and thirteen transitions lie more than 5% from signoff's, all of
 them within the 2 ps floor. The pin capacitances of the level-1 inputs (A of
 cml_buf_x1 and cml_and2, B of cml_aoi21, and their partners) come out 9% to
 12% over the largest value that signoff measured at typ (9.48 against
-8.48 fF on A of cml_buf_x1). The tables take them from the 2 ps edge, and
-signoff from a 50 ps edge. The other inputs, which drive followers, agree
-within 5%. The static power agrees within 0.3% at typ
+8.48 fF on A of cml_buf_x1), and 33% over at slow (10.6 against 8.02 fF),
+near the factor of 1.35 that the check allows. The other inputs, which
+drive followers, agree within 5%. These inputs draw base current only
+after they rise. signoff integrates the input current less its final value
+over its whole run, so the time before the edge, at the lower base current,
+counts against the charge. Two runs of a rising A alone on cml_buf_x1 at
+slow, outside signoff, show it. With signoff's drive, a 50 ps edge starting
+at 82 ps and the charge taken over the whole 2.2 ns, they gave 7.93 fF. With
+the drive of the tables, a 10 ps edge and the charge taken over the 180 ps
+from the start of the edge, as the tables take it, they gave 10.59 fF. The static power agrees within 0.3% at typ
 (5.554 mW for cml_buf_x1, 13.45 mW for cml_and2, 25.29 mW for cml_aoi21).

@@ -33,9 +33,9 @@ Total                                                  40 min 56 s
 =====================================================  ==========  ========
 
 The models step runs ``signoff extract`` on the three gates and cml_bias,
-then nine operating-point runs and 24 table runs two at a time. The table
+then nine operating-point runs and 24 table runs, two at a time. The table
 runs cover three gates at three corners with eight held states, each of 16
-points with two transients, and all take about 11 minutes of one core.
+points with two transients.
 
 Within ``signoff run`` the spec group took 1670 s, the arcs check 812 s and
 the logic check 584 s, and the three ran side by side, so their times
@@ -61,6 +61,7 @@ and logic checks grow with each cell and corner, so a gate added later is
 timed against this margin. The headroom bench keeps its 0.5 ps step: on the
 schematics at the fast models, 0 °C and 4.029 V, a 0.5 ps step read the
 largest VCE 1.6 mV under a 0.2 ps run and a 1 ps step 11 mV under. The
-characterisation steps at 0.25 ps, which moved no delay or transition of a
-cml_aoi21 table at the slow corner by more than 0.025 ps (0.5%) against
-0.1 ps, and took half the time.
+characterisation steps at 0.25 ps. The A1 table of cml_aoi21 at the slow
+corner, run once at 0.1 ps and once at 0.25 ps with ``buildcml.char``
+before commit 92fc33e, moved by at most 0.025 ps (0.5%) in any delay or
+transition, and the coarser run took half the time.
