@@ -84,8 +84,10 @@ def tag(cell):
 
 def input_pairs(library, cell):
     """True input pins of a cell, each with an _N partner, in port order."""
-    ports = library[cell].ports
-    pins = [port for port in ports if f"{port}_N" in ports and port not in OUTPUTS]
+    try:
+        pins = netlist.input_pairs(library[cell].ports)
+    except BuildError as error:
+        raise BuildError(f"{cell}: {error}") from None
     if cell in GATES and not pins:
         raise BuildError(f"{cell}: no input pair among its ports")
     return pins

@@ -2,11 +2,9 @@
 # char.py                     Liberty characterisation of the gates
 # ---------------------------------------------------------------------------
 
-import inspect
 import itertools
 import os
 import re
-import subprocess
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -14,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from buildcml import edges, kit, lef, liberty, measure, spice
-from buildcml.cells import EXPRESSIONS, FUNCTIONS
+from buildcml import edges, fanout, kit, lef, liberty, measure, spice
+from buildcml.cells import EXPRESSIONS, FUNCTIONS, function_inputs, sensitising_states
 from buildcml.errors import BuildError
 
 GATES   = ("cml_buf_x1", "cml_and2", "cml_aoi21")
@@ -48,11 +46,9 @@ class CharError(BuildError):
 # ---------------------------------------------------------------------------
 
 def inputs(cell):
-    """True input pins of a gate, in the order of its function."""
-    try:
-        return list(inspect.signature(FUNCTIONS[cell]).parameters)
-    except KeyError:
-        raise CharError(f"{cell} has no logic function") from None
+    if cell not in FUNCTIONS:
+        raise CharError(f"{cell} has no logic function")
+    return function_inputs(cell)
 
 
 def value(cell, levels):
@@ -74,16 +70,7 @@ class Arc:
 
 def arcs(cell):
     """Every input and side state in which the input moves Y."""
-    names = inputs(cell)
-    found = []
-    for pin in names:
-        others = [name for name in names if name != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
-            low, high = value(cell, {**side, pin: 0}), value(cell, {**side, pin: 1})
-            if low != high:
-                found.append(Arc(cell, pin, tuple(side.items()), positive=high > low))
-    return found
+    return [Arc(cell, pin, side, positive) for pin in inputs(cell) for side, positive in sensitising_states(cell, pin)]
 
 
 # ---------------------------------------------------------------------------
@@ -462,26 +449,6 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def extract(cells, config, folder):
-    """Netlists that signoff extract writes, the ones that signoff simulates."""
-    folder = Path(folder)
-    for cell in cells:
-        (folder / f"{cell}.spice").unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config), *cells, "--to", str(folder), "--out", str(folder / "log"),
-               "-j", str(workers())]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
-    except FileNotFoundError:
-        raise CharError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharError(f"signoff extract ran past {TIME_LIMIT} s") from None
-    missing = [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]
-    if done.returncode != 0 or missing:
-        detail = (done.stdout + done.stderr).strip()[-2000:]
-        raise CharError(f"signoff extract failed (exit {done.returncode}, missing {' '.join(missing) or 'none'}):\n{detail}")
-    return folder
-
-
 def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_dir="build/lef",
                  run_root="build/char", out_dir="build/lib", extracted=None, log=print):
     """Liberty and crossing tables of the gates at each corner."""
@@ -491,7 +458,7 @@ def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_di
         if cell not in GATES:
             raise CharError(f"{cell} is no gate; buildcml char characterises {' '.join(GATES)}")
     if extracted is None:
-        extracted = extract([*cells, BIAS], config, run_root / "extracted")
+        extracted = fanout.extract_cells([*cells, BIAS], config, run_root / "extracted", workers())
     corners = [kit.corner(name) for name in corners]
     count = workers()
 

@@ -124,12 +124,13 @@ def pin_net_table(extracted_path):
 
 def print_gate_table(cell, corner, figures, columns):
     from buildcml import fanout
+    from buildcml.cells import function_inputs
     print(f"{cell} gate bench at {corner.name}: VCC {corner.vcc:.3f} V, {corner.temp:g} C")
     for column in columns:
         print(f"{COLUMN_TITLES[column.label]:12s} {column.netlist}")
 
     titles = [COLUMN_TITLES[column.label] for column in columns]
-    for pin in fanout.function_pins(cell):
+    for pin in function_inputs(cell):
         held = fanout.held_levels(cell, pin)
         inverting = fanout.sensitised(cell, pin, dict(held))
         levels = ", ".join(f"{other} = {level}" for other, level in held) or "no other input"
@@ -336,7 +337,7 @@ def main(argv=None):
     verilog.add_argument("--out", default="verilog")
     verilog.set_defaults(run=_verilog)
 
-    bench = commands.add_parser("bench", help="write the headroom, swing and bias decks")
+    bench = commands.add_parser("bench", help="write the headroom, swing, bias and tap decks")
     bench.add_argument("names", nargs="*")
     bench.add_argument("--out", default="benches")
     bench.add_argument("--netlists", default="build/netlists")

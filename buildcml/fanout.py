@@ -2,8 +2,6 @@
 # fanout.py                   FO1 and FO2 stage bench
 # ---------------------------------------------------------------------------
 
-import inspect
-import itertools
 import math
 import os
 import subprocess
@@ -14,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from buildcml import kit, lef, measure, netlist, parasitics, spice
-from buildcml.cells import FUNCTIONS, StageParams, stage_sizes
+from buildcml.cells import FUNCTIONS, StageParams, function_inputs, sensitising_states, stage_sizes
 from buildcml.errors import BuildError
 
 # ---------------------------------------------------------------------------
@@ -65,32 +63,9 @@ class Setup:
 # Gate inputs
 # ---------------------------------------------------------------------------
 
-OUTPUT_PINS = ("Y", "Y_N")
-SUPPLY_PINS = ("VB", "VCC", "VEE")
-
-
-def input_pins(ports):
-    """True pin of every input pair, in port order."""
-    pins = [port for port in ports if port not in OUTPUT_PINS + SUPPLY_PINS and not port.endswith("_N")]
-    for pin in pins:
-        if f"{pin}_N" not in ports:
-            raise BuildError(f"input {pin} has no partner {pin}_N among the ports {' '.join(ports)}")
-    unpaired = [port for port in ports if port.endswith("_N") and port not in OUTPUT_PINS
-                and port[:-2] not in pins]
-    if unpaired:
-        raise BuildError(f"ports {' '.join(unpaired)} have no true partner")
-    return pins
-
-
-def function_pins(cell):
-    if cell not in FUNCTIONS:
-        raise BuildError(f"no logic function for {cell}")
-    return list(inspect.signature(FUNCTIONS[cell]).parameters)
-
-
 def sensitised(cell, switched, held):
     """Whether Y inverts the switched input with the others held; refuses a held set that blocks it."""
-    pins = function_pins(cell)
+    pins = function_inputs(cell)
     if switched not in pins:
         raise BuildError(f"{cell} has no input {switched}")
     others = sorted(pin for pin in pins if pin != switched)
@@ -109,15 +84,10 @@ def sensitised(cell, switched, held):
 
 def held_levels(cell, switched):
     """First setting of the other inputs, all low first, that lets the switched one move Y."""
-    others = [pin for pin in function_pins(cell) if pin != switched]
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        held = dict(zip(others, levels))
-        try:
-            sensitised(cell, switched, held)
-        except BuildError:
-            continue
-        return tuple(held.items())
-    raise BuildError(f"{cell} {switched}: no setting of {' '.join(others)} lets it switch Y")
+    states = sensitising_states(cell, switched)
+    if not states:
+        raise BuildError(f"{cell} {switched}: no setting of the other inputs lets it switch Y")
+    return states[0][0]
 
 
 # ---------------------------------------------------------------------------
@@ -434,10 +404,10 @@ class Column:
 def gate_bench(cell, columns, schematic, header, macro_path, tech_lef, run_root, workers=None):
     """FO1 and FO2 of every netlist in columns, each input pair switched in turn."""
     ports = netlist.read_subckt(Path(schematic).read_text()).ports
-    pins = input_pins(ports)
-    if sorted(pins) != sorted(function_pins(cell)):
+    pins = netlist.input_pairs(ports)
+    if sorted(pins) != sorted(function_inputs(cell)):
         raise BuildError(f"{cell}: input ports {' '.join(pins)} differ from the function's "
-                         f"{' '.join(function_pins(cell))}")
+                         f"{' '.join(function_inputs(cell))}")
     macro = lef.read_macro(macro_path)
 
     setups = []
@@ -465,7 +435,7 @@ def gate_ratios(cell, figures, laid="extracted", drawn="schematic"):
     found = {}
     for number in FANOUTS:
         worst = None
-        for pin in function_pins(cell):
+        for pin in function_inputs(cell):
             try:
                 ratio = figures[f"{pin}_fo{number}_{laid}_ps"] / figures[f"{pin}_fo{number}_{drawn}_ps"]
             except KeyError as missing:
@@ -481,20 +451,27 @@ def gate_ratios(cell, figures, laid="extracted", drawn="schematic"):
 # Extraction
 # ---------------------------------------------------------------------------
 
-def extract(cell, config, run_root):
-    """The netlist that signoff extract writes for one cell."""
-    folder = Path(run_root)
-    path = folder / "extracted" / f"{cell}.spice"
-    path.unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config), cell, "--to", str(folder / "extracted"),
-               "--out", str(folder / "signoff")]
+def extract_cells(cells, config, folder, cores=1):
+    """The netlists that signoff extract writes for the cells, into folder."""
+    folder = Path(folder)
+    for cell in cells:
+        (folder / f"{cell}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), *cells, "--to", str(folder), "--out", str(folder / "log"),
+               "-j", str(cores)]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
     except FileNotFoundError:
         raise BuildError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise BuildError(f"signoff extract ran past {TIME_LIMIT} s on {cell}") from None
-    if done.returncode != 0 or not path.is_file():
+        raise BuildError(f"signoff extract ran past {TIME_LIMIT} s on {' '.join(cells)}") from None
+    missing = [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]
+    if done.returncode != 0 or missing:
         detail = (done.stdout + done.stderr).strip()[-2000:]
-        raise BuildError(f"signoff extract failed on {cell} (exit {done.returncode}):\n{detail}")
-    return path
+        raise BuildError(f"signoff extract failed on {' '.join(missing) or ' '.join(cells)} "
+                         f"(exit {done.returncode}):\n{detail}")
+    return folder
+
+
+def extract(cell, config, run_root):
+    """The netlist that signoff extract writes for one cell."""
+    return extract_cells([cell], config, Path(run_root) / "extracted") / f"{cell}.spice"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from buildcml import kit, netlist
+from buildcml import kit, netlist, parasitics
 from buildcml.errors import BuildError
 from buildcml.layers import ROUTING
 
@@ -41,16 +41,11 @@ DEVICES = {
 }
 MODEL_NAMES = {"npn13g2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cap_cmim"}
 
-VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(f|p|n|u|m|k|meg)?$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
-
-
 def number(text, where):
-    match = VALUE.match(text)
-    if not match:
-        raise KpexError(f"{where}: '{text}' is not a number")
-    scale = match.group(3).lower() if match.group(3) else None
-    return float(text[:len(text) - len(scale or "")]) * SCALE[scale]
+    try:
+        return parasitics.number(text)
+    except ValueError as error:
+        raise KpexError(f"{where}: {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -58,19 +53,11 @@ def number(text, where):
 # ---------------------------------------------------------------------------
 
 def statements(path):
-    """Lines of a SPICE file with continuations joined, comments and blanks dropped."""
-    joined = []
-    for index, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise KpexError(f"{path}:{index}: continuation with nothing to continue")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
-        else:
-            joined.append((index, stripped))
-    return joined
+    """(line number, statement) of a SPICE file, continuations joined, comments and blanks dropped."""
+    try:
+        return netlist.numbered_statements(Path(path).read_text())
+    except BuildError as error:
+        raise KpexError(f"{path}: {error}") from None
 
 
 def read_subckts(path):

@@ -127,6 +127,23 @@ def statements(text):
     return [statement for _, statement in numbered_statements(text)]
 
 
+OUTPUT_PINS = ("Y", "Y_N")
+SUPPLY_PINS = ("VB", "VCC", "VEE")
+
+
+def input_pairs(ports):
+    """True pin of every input pair, in port order."""
+    pins = [port for port in ports if port not in OUTPUT_PINS + SUPPLY_PINS and not port.endswith("_N")]
+    for pin in pins:
+        if f"{pin}_N" not in ports:
+            raise BuildError(f"input {pin} has no partner {pin}_N among the ports {' '.join(ports)}")
+    unpaired = [port for port in ports if port.endswith("_N") and port not in OUTPUT_PINS
+                and port[:-2] not in pins]
+    if unpaired:
+        raise BuildError(f"ports {' '.join(unpaired)} have no true partner")
+    return pins
+
+
 def read_instance(statement):
     words = statement.split()
     params = {}

@@ -106,9 +106,8 @@ again in ``tests/test_gates.py``.
 
 The figures below are those of ``signoff run signoff/cml.toml`` on the
 extracted netlists of the layouts in ``cells/`` (wiring R and C), in the CI
-run of commit 4f1ce7e that the CI budget document times. The headroom rows run at each corner's
-models at 0 and 100 °C and at 3.871 and 4.029 V, both copies of the circuit
-together. The worst of each cell over those twelve runs is the following.
+run of commit 4f1ce7e. The headroom rows run at each corner's models at 0
+and 100 °C and at 3.871 and 4.029 V, both copies of the circuit together. The worst of each cell over those twelve runs is the following.
 
 =============  ==================================  ==================================  ===================================
 Cell           Largest VCE                         Largest forward VBC                 Hottest junction

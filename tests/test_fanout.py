@@ -10,8 +10,8 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from buildcml import fanout, kit, kpex, lef, measure, parasitics
-from buildcml.cells import FUNCTIONS
+from buildcml import fanout, kit, kpex, lef, measure, netlist, parasitics
+from buildcml.cells import FUNCTIONS, function_inputs
 from buildcml.errors import BuildError
 
 ROOT = Path(__file__).parent.parent
@@ -242,7 +242,7 @@ def test_pin_load_resistance_matches_a_hand_sum(built, pin):
 # Held inputs of the gate bench
 # ---------------------------------------------------------------------------
 
-GATE_INPUTS = [(cell, pin) for cell in ("cml_buf_x1", "cml_and2", "cml_aoi21") for pin in fanout.function_pins(cell)]
+GATE_INPUTS = [(cell, pin) for cell in ("cml_buf_x1", "cml_and2", "cml_aoi21") for pin in function_inputs(cell)]
 
 
 @pytest.mark.parametrize("cell, pin", GATE_INPUTS)
@@ -283,9 +283,9 @@ def test_deck_refuses_a_blocking_held_level():
 
 
 def test_input_pins_need_their_partners():
-    assert fanout.input_pins(AOI21_PORTS) == ["A1", "A2", "B"]
+    assert netlist.input_pairs(AOI21_PORTS) == ["A1", "A2", "B"]
     with pytest.raises(BuildError, match="no partner B_N"):
-        fanout.input_pins(("A", "A_N", "B", "Y", "Y_N", "VB", "VCC", "VEE"))
+        netlist.input_pairs(("A", "A_N", "B", "Y", "Y_N", "VB", "VCC", "VEE"))
 
 
 # ---------------------------------------------------------------------------

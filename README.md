@@ -109,7 +109,7 @@ project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Two commands build and check the library.
+Three commands build and check the library.
 
 | Command        | Result                                                        |
 |----------------|---------------------------------------------------------------|
@@ -129,7 +129,7 @@ The `buildcml` command holds the steps.
 | `buildcml netlist cml_buf_x1`             | `netlists/cml_buf_x1.spice` from the Hdl21 module |
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
-| `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic |
+| `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic; a gate runs each input in turn, and `--pex klayout-pex` compares a klayout-pex extraction |
 | `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp` and `tap.sp` from the schematic netlists |
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
 | `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
