@@ -28,6 +28,16 @@ def _lef(args):
     lef.write_all(args.cells, gds_dir=args.gds, out_dir=args.out, netlist_dir=args.netlists)
 
 
+def _block(args):
+    from buildcml import block, lef
+    from buildcml.cells import ring
+    gds = block.build(args.name, lef_dir=args.lef, gds_dir=args.gds, netlist_dir=args.netlists)
+    out = Path(args.lef) / f"{args.name}.lef"
+    lef.write_block(gds, args.name, ring.PORTS, out)
+    print(f"wrote {gds}")
+    print(f"wrote {out}")
+
+
 def _lvs(args):
     from buildcml import lvs
     return lvs.run(args.cell, gds_dir=args.gds, netlist_dir=args.netlists)
@@ -299,6 +309,13 @@ def main(argv=None):
     lef.add_argument("--out", default="lef")
     lef.add_argument("--netlists", default="netlists")
     lef.set_defaults(run=_lef)
+
+    block = commands.add_parser("block", help="place, route and merge a block of library cells (cml_ring17)")
+    block.add_argument("name")
+    block.add_argument("--lef", default="build/lef")
+    block.add_argument("--gds", default="build/gds")
+    block.add_argument("--netlists", default="build/netlists")
+    block.set_defaults(run=_block)
 
     lvs = commands.add_parser("lvs", help="run the kit's KLayout LVS on one cell")
     lvs.add_argument("cell")

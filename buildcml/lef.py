@@ -266,3 +266,88 @@ def read_macro(path):
     if size is None:
         raise BuildError(f"{path}: MACRO {name} has no SIZE")
     return Macro(name, size, {key: tuple(value) for key, value in pins.items()})
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+# a spacing's room around a block pin and its channel
+BLOCK_PIN_ROOM = 0.21
+
+
+def channel(box, outline):
+    """The pin box stretched to the nearest edge of the outline."""
+    gaps = {"left": box.left - outline.left, "right": outline.right - box.right,
+            "bottom": box.bottom - outline.bottom, "top": outline.top - box.top}
+    side = min(gaps, key=lambda name: (gaps[name], name))
+    if side == "left":
+        return db.Box(outline.left, box.bottom, box.right, box.top)
+    if side == "right":
+        return db.Box(box.left, box.bottom, outline.right, box.top)
+    if side == "bottom":
+        return db.Box(box.left, outline.bottom, box.right, box.top)
+    return db.Box(box.left, box.bottom, box.right, outline.top)
+
+
+def write_block(gds, name, ports, out):
+    """LEF of a block whose outline starts at (0, 0) and holds all of its shapes; ports in schematic order."""
+    layout, cell = read_cell(gds, name)
+    dbu = layout.dbu
+    ports = list(ports)
+    outline = cell.bbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise BuildError(f"{gds}: {name} starts at ({outline.left * dbu}, {outline.bottom * dbu}), not at the origin")
+
+    found = labelled_pins(layout, cell, ports)
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise BuildError(f"{gds}: {name} has no pin for {', '.join(missing)}")
+
+    lines = [BANNER.format(name=Path(out).name), HEADER]
+    lines.append(f"MACRO {name}")
+    lines.append("  CLASS BLOCK ;")
+    lines.append("  ORIGIN 0 0 ;")
+    lines.append(f"  FOREIGN {name} 0 0 ;")
+    lines.append(f"  SIZE {number(outline.right * dbu)} BY {number(outline.top * dbu)} ;")
+    lines.append("  SYMMETRY X Y ;")
+    for port in ports:
+        pin_direction, use = direction(port)
+        lines.append(f"  PIN {port}")
+        lines.append(f"    DIRECTION {pin_direction} ;")
+        lines.append(f"    USE {use} ;")
+        lines.append("    PORT")
+        by_layer = {}
+        for layer, box in found[port]:
+            by_layer.setdefault(layer, db.Region()).insert(box)
+        for layer in OBS_LAYERS:
+            if layer in by_layer:
+                lines.append(f"      LAYER {layer} ;")
+                lines.extend(f"        {rect(box, dbu)}" for box in rectangles(by_layer[layer]))
+        lines.append("    END")
+        lines.append(f"  END {port}")
+
+    # Each layer is obstructed whole, but for a channel from every pin on it
+    # to the nearest edge, so that a router can reach the pin; the metal in
+    # those channels is listed as it is.
+    room = round(BLOCK_PIN_ROOM / dbu)
+    lines.append("  OBS")
+    for layer in OBS_LAYERS:
+        metal = db.Region(cell.begin_shapes_rec(layout.layer(*ROUTING[layer][0]))).merged()
+        if metal.is_empty():
+            continue
+        pin_region, channels = db.Region(), db.Region()
+        for entries in found.values():
+            for pin_layer, box in entries:
+                if pin_layer == layer:
+                    pin_region.insert(box)
+                    channels.insert(channel(box, outline))
+        keep_clear = channels.sized(room)
+        rest = (db.Region(outline) - keep_clear) | ((metal - pin_region) & keep_clear)
+        lines.append(f"    LAYER {layer} ;")
+        lines.extend(f"      {rect(box, dbu)}" for box in rectangles(rest))
+    lines.append("  END")
+    lines.append(f"END {name}")
+    lines.append("")
+    lines.append("END LIBRARY")
+    Path(out).write_text("\n".join(lines) + "\n")

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from buildcml.cells import CELLS, SCHEMATICS
-from buildcml.cells.schematic import MODELS, format_value
+from buildcml.cells.schematic import MODELS, Block, format_value
 from buildcml.errors import BuildError
 
 try:
@@ -58,6 +58,12 @@ def render_plain(schematic):
     # so that both writers give the same file.
     lines = [f".SUBCKT {schematic.name}", "+ " + "".join(f"{port} " for port in schematic.ports)]
     lines += ["* No parameters", ""]
+    if isinstance(schematic, Block):
+        for part in schematic.parts:
+            lines += [f"x{part.name}", "+ " + "".join(f"{net} " for net in part.nets), f"+ {part.cell}",
+                      "* No parameters", "", ""]
+        lines += [".ENDS", ""]
+        return header(schematic.name) + "\n".join(lines) + "\n"
     for device in schematic.devices:
         lines.append(f"x{device.name}")
         lines.append("+ " + "".join(f"{net} " for net in device.nets))
@@ -144,8 +150,15 @@ def input_pairs(ports):
     return pins
 
 
-def read_instance(statement):
+def read_instance(statement, cells=None):
+    """One device line, or with cells ({name: port count}) also a library cell instance."""
     words = statement.split()
+    if cells and len(words) > 1 and words[-1] in cells and "=" not in statement:
+        name, nets, model = words[0][1:], tuple(words[1:-1]), words[-1]
+        if len(nets) != cells[model]:
+            raise BuildError(f"instance {name}: {model} needs {cells[model]} nets, got {len(nets)}")
+        return Instance(name, model, nets, {})
+
     params = {}
     while len(words) > 1 and "=" in words[-1]:
         match = PARAM.match(words.pop())
@@ -161,8 +174,8 @@ def read_instance(statement):
     return Instance(name, model, nets, dict(reversed(params.items())))
 
 
-def read_subckt(text):
-    """Parse the one .SUBCKT of a netlist written by this module."""
+def read_subckt(text, cells=None):
+    """Parse the one .SUBCKT of a netlist written by this module; cells as for read_instance."""
     opening = None
     closed = False
     instances = []
@@ -180,7 +193,7 @@ def read_subckt(text):
         elif keyword == ".ENDS" and opening:
             closed = True
         elif words[0][0].lower() == "x" and opening:
-            instances.append(read_instance(statement))
+            instances.append(read_instance(statement, cells))
         else:
             raise BuildError(f"unexpected statement: {statement}")
 

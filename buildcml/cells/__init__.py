@@ -8,6 +8,7 @@ import itertools
 from buildcml.cells.bias import bias_schematic, cml_bias
 from buildcml.cells.buf import buf_schematic, cml_buf_x1
 from buildcml.cells.gates import aoi21_schematic, and2_schematic, cml_and2, cml_aoi21
+from buildcml.cells.ring import cml_ring17, ring_block
 from buildcml.cells.stage import StageParams, stage_sizes
 from buildcml.cells.tap import cml_tap, tap_schematic
 from buildcml.errors import BuildError
@@ -19,6 +20,7 @@ CELLS = {
     "cml_aoi21":  cml_aoi21,
     "cml_bias":   cml_bias,
     "cml_tap":    cml_tap,
+    "cml_ring17": cml_ring17,
 }
 
 # name         plain device table, for writing netlists without hdl21
@@ -28,6 +30,7 @@ SCHEMATICS = {
     "cml_aoi21":  aoi21_schematic,
     "cml_bias":   bias_schematic,
     "cml_tap":    tap_schematic,
+    "cml_ring17": ring_block,
 }
 
 # name         logic function of Y, with each input 0 or 1
@@ -72,4 +75,4 @@ def sensitising_states(cell, switched):
 
 
 __all__ = ["CELLS", "EXPRESSIONS", "FUNCTIONS", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias", "cml_buf_x1",
-           "cml_tap", "function_inputs", "sensitising_states", "stage_sizes"]
+           "cml_ring17", "cml_tap", "function_inputs", "sensitising_states", "stage_sizes"]

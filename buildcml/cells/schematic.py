@@ -118,3 +118,53 @@ def to_module(schematic):
         module.add(primitive(primitive.paramtype(**values))(**connections), name=item.name)
 
     return module
+
+
+# ---------------------------------------------------------------------------
+# Blocks of library cells
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    cell: str
+    nets: tuple       # in the cell's port order
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    ports: tuple
+    parts: tuple
+
+    def inner_nets(self):
+        nets = []
+        for part in self.parts:
+            for net in part.nets:
+                if net not in self.ports and net not in nets:
+                    nets.append(net)
+        return nets
+
+
+def to_block_module(block, cell_ports):
+    """Hdl21 module of a block, each library cell an external module."""
+    import hdl21 as h
+
+    externals = {}
+    for cell, ports in cell_ports.items():
+        externals[cell] = h.ExternalModule(name=cell, port_list=[h.Port(name=port) for port in ports])
+
+    module = h.Module(name=block.name)
+    signals = {}
+    for port in block.ports:
+        signals[port] = module.add(h.Port(name=port))
+    for net in block.inner_nets():
+        signals[net] = module.add(h.Signal(name=net))
+
+    for part in block.parts:
+        ports = cell_ports[part.cell]
+        if len(ports) != len(part.nets):
+            raise ValueError(f"{part.name}: {part.cell} has {len(ports)} ports, got {len(part.nets)} nets")
+        connections = {port: signals[net] for port, net in zip(ports, part.nets)}
+        module.add(externals[part.cell]()(**connections), name=part.name)
+    return module
