@@ -9,9 +9,10 @@ BIN      := $(VENV)/bin
 BUILDCML := $(BIN)/buildcml
 
 CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap
+BLOCKS   := cml_ring17
 STICKS   := $(addprefix cells/,$(addsuffix .stick,$(CELLS)))
 
-.PHONY: library venv pex-venv netlists gds lef benches models views test signoff check clean
+.PHONY: library venv pex-venv netlists gds lef blocks benches models views test signoff check clean
 
 # each step of make check prints its time, for doc/ci_budget.rst
 TIMED    = @sh -c 'start=$$(date +%s); "$$@"; result=$$?; echo "step $$0: $$(( $$(date +%s) - start )) s, exit $$result"; exit $$result'
@@ -40,10 +41,10 @@ pex-venv: .venv-pex/.installed
 # Views, rebuilt from source into build/
 # ---------------------------------------------------------------------------
 
-library: venv netlists gds lef benches
+library: venv netlists gds lef blocks benches
 
 netlists: venv
-	$(BUILDCML) netlist --out build/netlists $(CELLS)
+	$(BUILDCML) netlist --out build/netlists $(CELLS) $(BLOCKS)
 
 gds: venv
 	$(BUILDCML) stick $(STICKS)
@@ -53,6 +54,10 @@ benches: netlists
 
 lef: netlists gds
 	$(BUILDCML) lef --gds build/gds --netlists build/netlists --out build/lef $(CELLS)
+
+# placed by the project, routed by OpenROAD and merged with the cells' GDS
+blocks: lef
+	for block in $(BLOCKS); do $(BUILDCML) block $$block || exit 1; done
 
 # Liberty from ngspice on the netlists that signoff extract writes, and the
 # Verilog models from the typical Liberty; it reads the GDS and LEF of make library

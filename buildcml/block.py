@@ -108,15 +108,19 @@ def route(def_in, def_out, lef_paths, run_dir):
         raise BuildError(f"openroad ran past {TIME_LIMIT} s routing {def_in}") from None
     log = done.stdout + done.stderr
     (Path(run_dir) / "route.log").write_text(log)
-
-    counts = VIOLATIONS.findall(log)
     if done.returncode != 0 or "ROUTE-ERROR" in log or not Path(def_out).is_file():
         raise BuildError(f"openroad failed (exit {done.returncode}), see {run_dir}/route.log")
+    check_violations(log, run_dir)
+    return def_out
+
+
+def check_violations(log, run_dir):
+    """The detailed router's last violation count, which must be there and be 0."""
+    counts = VIOLATIONS.findall(log)
     if not counts:
         raise BuildError(f"{run_dir}/route.log: the detailed router reported no violation count")
     if int(counts[-1]):
         raise BuildError(f"the detailed router left {counts[-1]} violations, see {run_dir}/route_drc.rpt")
-    return def_out
 
 
 def unrouted(def_path, expected):
@@ -145,7 +149,7 @@ def build(name, lef_dir="build/lef", gds_dir="build/gds", netlist_dir="build/net
         raise BuildError(f"{schematic}: no schematic netlist (run buildcml netlist {name})")
 
     block = ring.ring_block()
-    read = netlist.read_subckt(schematic.read_text(), {cell: len(ring.STAGE_PORTS) for cell in (ring.STAGE, ring.OUTPUT)})
+    read = netlist.read_subckt(schematic.read_text(), {cell: len(ports) for cell, ports in ring.CELL_PORTS.items()})
     if read.ports != block.ports or [(item.name, item.model, item.nets) for item in read.instances] != \
             [(part.name, part.cell, part.nets) for part in block.parts]:
         raise BuildError(f"{schematic} differs from the ring that buildcml/cells/ring.py describes")
@@ -167,7 +171,7 @@ def build(name, lef_dir="build/lef", gds_dir="build/gds", netlist_dir="build/net
 
     placed_def = run_dir / "placed.def"
     routed_def = run_dir / "routed.def"
-    nets = place.write_def(block, placed, macros, placed_def, blockages, margin=frame.RAIL_M1_WIDTH / 2)
+    nets = place.write_def(block, placed, macros, ring.CELL_PORTS, placed_def, blockages, margin=frame.RAIL_M1_WIDTH / 2)
     route(placed_def, routed_def, lef_paths, run_dir)
     missing = unrouted(routed_def, nets)
     if missing:

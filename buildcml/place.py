@@ -109,29 +109,26 @@ def outline(placed, margin=0.0):
 # DEF
 # ---------------------------------------------------------------------------
 
-def signal_nets(block, macros):
+def signal_nets(block, macros, cell_ports):
     """Every inner net and signal port of the block, with the (part, pin) pairs on it."""
     nets = {}
     for part in block.parts:
-        pins = list(macros[part.cell].pins)
-        for pin, net in zip(pin_order(part, macros), part.nets):
-            if net in SUPPLIES:
-                continue
-            if pin not in pins:
-                raise BuildError(f"{part.name}: {part.cell} has no LEF pin {pin}")
-            nets.setdefault(net, []).append((part.name, pin))
+        ports = cell_ports[part.cell]
+        if len(ports) != len(part.nets):
+            raise BuildError(f"{part.name}: {part.cell} has {len(ports)} ports for {len(part.nets)} nets")
+        for port, net in zip(ports, part.nets):
+            if port not in macros[part.cell].pins:
+                raise BuildError(f"{part.name}: {part.cell} has no LEF pin {port}")
+            if net not in SUPPLIES:
+                nets.setdefault(net, []).append((part.name, port))
     return nets
 
 
-def pin_order(part, macros):
-    pins = list(macros[part.cell].pins)
-    if len(pins) != len(part.nets):
-        raise BuildError(f"{part.name}: {part.cell} has {len(pins)} LEF pins for {len(part.nets)} nets")
-    return pins
+def write_def(block, placed, macros, cell_ports, path, blockages=(), margin=0.0):
+    """DEF of the fixed placement and its nets; supply nets carry no wires here.
 
-
-def write_def(block, placed, macros, path, blockages=(), margin=0.0):
-    """DEF of the fixed placement and its nets; supply nets carry no wires here."""
+    cell_ports gives each cell's ports in the order of a part's nets.
+    """
     (left, bottom), (right, top) = outline(placed, margin)
     first = min(item.y for item in placed)
     parts = {part.name: part for part in block.parts}
@@ -166,7 +163,7 @@ def write_def(block, placed, macros, path, blockages=(), margin=0.0):
         lines.append(f"  - {net} {members} + USE POWER ;")
     lines.append("END SPECIALNETS")
 
-    nets = signal_nets(block, macros)
+    nets = signal_nets(block, macros, cell_ports)
     placed_names = {item.name for item in placed}
     missing = sorted(name for name in parts if name not in placed_names)
     if missing:

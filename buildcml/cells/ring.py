@@ -19,8 +19,8 @@ STAGES = 17
 # is the one across the tap cells in the middle of the second row.
 EXCHANGED = (9, 13, 17)
 
-STAGE_PORTS  = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
-SUPPLY_NETS  = {"VB": "VB", "VCC": "VCC", "VEE": "VEE"}
+STAGE_PORTS = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
+CELL_PORTS  = {STAGE: STAGE_PORTS, OUTPUT: STAGE_PORTS}
 
 
 def stage_nets(stage):
@@ -50,7 +50,7 @@ def ring_block():
 
 def cml_ring17():
     """Hdl21 module of the ring, with the library cells as external modules."""
-    return to_block_module(ring_block(), {STAGE: STAGE_PORTS, OUTPUT: STAGE_PORTS})
+    return to_block_module(ring_block(), CELL_PORTS)
 
 
 # ---------------------------------------------------------------------------
