@@ -325,6 +325,57 @@ def tap_deck(_library):
     return deck_text("buildcml tap bench", lines, control)
 
 
+# ---------------------------------------------------------------------------
+# Ring
+# ---------------------------------------------------------------------------
+
+RING        = "cml_ring17"
+OBUF        = "cml_obuf"
+RING_FILE   = "ring17.txt"
+RING_STAGES = 17
+RING_RAMP   = 100e-12    # supply switched on from rest
+RING_STOP   = 1.5e-9
+RING_STEP   = 0.5e-12
+OUTSIDE     = 50.0       # ohm, the instrument behind each DC block
+
+
+def ring_nodes():
+    """Stage outputs of the ring in order, true and complement."""
+    return [(f"xring.s{stage}", f"xring.s{stage}_n") for stage in range(1, RING_STAGES + 1)]
+
+
+def outside_loads(outputs, replica_outputs):
+    """A grounded 50 ohm behind an ideal DC block on each output.
+
+    The block is a source that holds the balanced operating point of a
+    replica buffer, so no DC current flows in the outside load.
+    """
+    lines = []
+    for output, replica in zip(outputs, replica_outputs):
+        lines += [f"Eblock_{output} {output} {output}_out {replica} 0 1",
+                  f"Rout_{output} {output}_out 0 {OUTSIDE:g}"]
+    return lines
+
+
+def ring_deck(_library):
+    """cml_ring17 switched on from rest, VB from cml_bias, outputs into outside loads."""
+    lines = [
+        f"Vvcc vcc 0 pwl(0 0 {RING_RAMP * 1e12:g}p {{vdd}})",
+        f"Vvccb vccb 0 pwl(0 0 {RING_RAMP * 1e12:g}p {{vdd}})",
+        f"xbias vb vccb 0 {BIAS}",
+        f"xring y yn vb vcc 0 {RING}",
+        "* replica buffer with its inputs balanced, for the DC blocks",
+        f"Vmid mid 0 {{vdd-{SWING / 2:g}}}",
+        f"xreplica mid mid yr yrn vb vccb 0 {OBUF}",
+        *outside_loads(("y", "yn"), ("yr", "yrn")),
+    ]
+    probes = [f"v({node})" for pair in ring_nodes() for node in pair]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran {RING_STEP * 1e12:g}p {RING_STOP * 1e12:g}p",
+               f"wrdata {RING_FILE} " + " ".join([*probes, "v(y_out)", "v(yn_out)", "i(vvcc)"])]
+    return deck_text("buildcml ring17 bench", lines, control)
+
+
 def deck_text(title, lines, control):
     return "\n".join([*header(title), *lines, "", ".control", *control, ".endc", ".end"]) + "\n"
 
@@ -334,6 +385,7 @@ DECKS = {
     "swing":    swing_deck,
     "bias":     bias_deck,
     "tap":      tap_deck,
+    "ring17":   ring_deck,
 }
 
 
