@@ -279,6 +279,66 @@ def _post(args):
     return 0
 
 
+# ---------------------------------------------------------------------------
+# study
+# ---------------------------------------------------------------------------
+
+def study_setup(args):
+    """Run folder, corners and cml_buf_x1 netlist, from the options or from SIGNOFF_*."""
+    from buildcml.study import npn
+    if not args.signoff:
+        netlist = Path(args.netlist) if args.netlist else Path(args.netlists) / "cml_buf_x1.spice"
+        names = args.corners if args.study == "estimate" else ["typ"]
+        return Path(args.out) / args.study, [npn.kit_point(name) for name in names], netlist
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / args.study
+        name = os.environ["SIGNOFF_CORNER"]
+        temp = os.environ["SIGNOFF_TEMP"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BuildError(f"--signoff needs {missing.args[0]} in the environment") from None
+    try:
+        temp = float(temp)
+    except ValueError:
+        raise BuildError(f"SIGNOFF_TEMP '{temp}' is not a number") from None
+    return folder, [npn.signoff_point(name, temp, header)], netlist
+
+
+def _study(args):
+    from buildcml.study import cmos, tables
+    if args.stage_delay is not None and not args.stage_delay > 0:
+        raise BuildError(f"--stage-delay must be positive, got {args.stage_delay:g} ps")
+    stage_delay = args.stage_delay * 1e-12 if args.stage_delay is not None else None
+    folder, points, netlist = study_setup(args)
+
+    if args.study == "estimate":
+        extractions = tables.extract_all(points, netlist, folder)
+        report = tables.estimate_report(extractions, netlist, stage_delay)
+        figures = tables.estimate_figures(extractions, stage_delay, prefixed=not args.signoff)
+    else:
+        context = cmos.run(folder, points[0], netlist)
+        report = tables.cmos_report(context, netlist, stage_delay)
+        figures = context.figures()
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(report)
+    if args.signoff:
+        print_figures(figures)
+    else:
+        print(report, end="")
+        print(f"\nwritten to {folder / 'report.txt'}")
+
+    # the figures stand printed; a second opinion out of step fails the run
+    if args.study == "estimate":
+        for extraction in extractions:
+            if extraction.point.name == "typ":
+                tables.second_opinion(extraction)
+    else:
+        context.check()
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buildcml", description="CML cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -349,6 +409,22 @@ def main(argv=None):
     post.add_argument("--temp", type=float, help="ambient temperature in C, instead of SIGNOFF_TEMP")
     post.add_argument("--netlists", default="build/netlists")
     post.set_defaults(run=_post)
+
+    study = commands.add_parser("study", help="gate-delay estimates and CMOS context rings")
+    studies = study.add_subparsers(dest="study", required=True)
+    estimate = studies.add_parser("estimate", help="the paper's hand estimate and the same fed with npn13G2 figures")
+    estimate.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"])
+    rings = studies.add_parser("cmos", help="sg13g2_inv_1 and sg13g2_and2_1 rings beside cml_buf_x1")
+    for parser_of_study in (estimate, rings):
+        parser_of_study.add_argument("--stage-delay", type=float,
+                                     help="post-layout FO1 stage delay of cml_buf_x1 at typ, ps, printed beside")
+        parser_of_study.add_argument("--netlist", help="a cml_buf_x1 netlist instead of the schematic")
+        parser_of_study.add_argument("--netlists", default="build/netlists")
+        parser_of_study.add_argument("--out", default="build/study")
+        parser_of_study.add_argument("--signoff", action="store_true",
+                                     help="run as a signoff bench: corner, netlist and folder from SIGNOFF_* "
+                                          "and figures as name = value")
+        parser_of_study.set_defaults(run=_study)
 
     args = parser.parse_args(argv)
     try:

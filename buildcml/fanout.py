@@ -172,19 +172,26 @@ def instance(name, setup, inputs, outputs, supply="vcc"):
     return f"{name} {' '.join(nets[port] for port in setup.ports)} {setup.cell}"
 
 
+def bias_replica():
+    """VB from a replica of the tail, fed with the tail current from vcc."""
+    tail = stage_sizes(StageParams()).tail
+    return [
+        f"Ibias vcc vbr {StageParams().tail_current:g}",
+        "xqbias vbr vbr tbias 0 npn13G2 Nx=1",
+        f"xrbias tbias 0 0 rppd w={tail.w:g}u l={tail.l:g}u",
+        "Evb vb 0 vbr 0 1",
+    ]
+
+
 def deck(setup, fanout, table):
     cell = setup.cell
-    tail = stage_sizes(StageParams()).tail
     lines = [f"* {cell} FO{fanout} stage bench", *setup.header, f".include {Path(setup.netlist).resolve()}", ""]
 
     # supply and a bias replica that sets 1.5 mA in a tail of the same sizes
     lines += [
         "Vvcc vcc 0 {vdd}",
         *(["Vdut vccdut 0 {vdd}"] if setup.metered else []),
-        f"Ibias vcc vbr {StageParams().tail_current:g}",
-        "xqbias vbr vbr tbias 0 npn13G2 Nx=1",
-        f"xrbias tbias 0 0 rppd w={tail.w:g}u l={tail.l:g}u",
-        "Evb vb 0 vbr 0 1",
+        *bias_replica(),
         "",
     ]
 

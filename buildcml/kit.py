@@ -45,6 +45,19 @@ def tech_lef(name=KIT_NAME):
     return kit_dir(name) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
+def stdcell_spice(name=KIT_NAME):
+    return kit_dir(name) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def stdcell_liberty(name=KIT_NAME):
+    """The kit's typical standard-cell Liberty at its nominal supply."""
+    return kit_dir(name) / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def mos_lib_line(section="mos_tt", name=KIT_NAME):
+    return f".lib {model_dir(name)}/cornerMOSlv.lib {section}"
+
+
 # ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
