@@ -254,8 +254,9 @@ def two_port_figures(full, bare):
     y_low = matrix(full.ports, low)
     collector_base = float(-y_low[0, 1].imag / (2 * math.pi * LOW))
     # Re(z11 - z12) is rb in a hybrid-pi whose whole Ccb sits at the internal
-    # base. The kit's device spreads Ccb along its base resistance, so this
-    # reads below rbx + 1/gx and does not follow rb one for one.
+    # base. The kit's device puts part of Ccb at its extrinsic base and part
+    # at the terminal, and there this reads below rbx + 1/gx and does not
+    # follow rb one for one.
     z_high = np.linalg.inv(matrix(full.ports, high))
     base = float((z_high[0, 0] - z_high[0, 1]).real)
     transit = float(input_time(full.ports, high, HIGH) - input_time(bare.ports, high, HIGH))

@@ -6,11 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from buildcml import kit
-from buildcml.study import gap, require_agreement
-from buildcml.study import cmos, npn
+from buildcml.study import cmos, gap, npn, require_agreement
 from buildcml.study.estimate import PAPER, PAPER_PRINTED, DelayInputs, gate_delay
 
-CORNERS = ("typ", "slow", "fast")
+# at most three ngspice runs at a time
 WORKERS = 3
 
 # each device figure, its unit and the method of its second opinion

@@ -84,7 +84,8 @@ described in `doc/stage_bench.rst`.
 
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
 `doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the Liberty and
-Verilog views in `doc/characterisation.rst` and the design review in
+Verilog views in `doc/characterisation.rst`, the gate-delay estimate and
+CMOS context rings in `doc/studies.rst` and the design review in
 `doc/design_review.rst`.
 
 Blocks use the gates through the views below. Each gate pin takes VCC as its
@@ -134,6 +135,8 @@ The `buildcml` command holds the steps.
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
 | `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
 | `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
+| `buildcml study estimate --stage-delay 3.015` | the paper's gate-delay estimate from its own inputs and from npn13G2 figures at typ, slow and fast, beside the given stage delay |
+| `buildcml study cmos`                     | 17-stage rings of sg13g2_inv_1 and of sg13g2_and2_1 closed through one sg13g2_inv_1, beside cml_buf_x1 |
 
 In Python, `from buildcml.cells import cml_buf_x1` gives a function that
 returns the Hdl21 module. Its keywords are `tail_current`, `load_resistance`,
