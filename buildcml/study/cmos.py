@@ -256,6 +256,8 @@ def run(run_root, point, netlist, liberty=None):
     """Both rings, the chain and the power of cml_buf_x1 in netlist at point."""
     run_root = Path(run_root)
     supply = nominal_supply(liberty)
+    if not Path(netlist).is_file():
+        raise StudyError(f"{netlist}: no netlist of cml_buf_x1")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         inverter = pool.submit(run_ring, inverter_ring(), supply, run_root / "inv")
         gate = pool.submit(run_ring, and_ring(), supply, run_root / "and2")
