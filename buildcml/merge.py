@@ -107,8 +107,13 @@ def merge(name, def_path, lef_paths, gds_paths, out, straps=(), labels=(), map_f
     for cell in routed.each_cell():
         if cell.cell_index() != block.cell_index() and not cell.name.startswith("VIA_"):
             cell.clear()
+    # The cells' GDS files hold PCell variants under the same names (an
+    # npn13G2 of Nx = 1 in one, of Nx = 6 in another), which must stay
+    # apart; only the emptied macro cells take the cells' own contents.
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
     for path in gds_paths:
-        routed.read(str(path))
+        routed.read(str(path), options)
 
     layout = db.Layout()
     layout.dbu = routed.dbu
