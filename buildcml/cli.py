@@ -209,6 +209,97 @@ def _sim(args):
 
 
 # ---------------------------------------------------------------------------
+# ring
+# ---------------------------------------------------------------------------
+
+def ring_request(args, corner):
+    from buildcml import ring
+    extracted = Path(args.extracted) if args.extracted else None
+    return ring.Request(args.cell, args.stages, args.fanout, corner, args.vb, args.layout, extracted,
+                        Path(args.config), Path(args.gds), Path(args.lef))
+
+
+def signoff_corner():
+    from buildcml import kit
+    try:
+        name = os.environ["SIGNOFF_CORNER"]
+        vcc, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise BuildError(f"--signoff needs {missing.args[0]} in the environment") from None
+    except ValueError:
+        raise BuildError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    known = kit.corner(name)
+    return kit.Corner(name, vcc, temp, known.hbt, known.res, known.cap)
+
+
+def signoff_files():
+    from buildcml import fanout
+    try:
+        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+        header = fanout.signoff_header(os.environ["SIGNOFF_HEADER"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise BuildError(f"--signoff needs {missing.args[0]} in the environment") from None
+    return netlist_path, header, folder
+
+
+def _ring(args):
+    from buildcml import kit, ring
+    if args.signoff:
+        netlist_path, header, folder = signoff_files()
+        request = ring_request(args, signoff_corner())
+        bench = ring.signoff_bench(request, netlist_path, header, folder / "ring")
+        run, _ = ring.simulate(bench, folder / "ring")
+        print_figures(run.figures)
+        return 0
+
+    request = ring_request(args, kit.corner(args.corner))
+    run_dir = Path(args.runs) / request.label
+    bench = ring.prepare(request, run_dir)
+    run, _ = ring.simulate(bench, run_dir)
+    text = "\n".join(ring.report_lines(request, bench, run)) + "\n"
+    print(text, end="")
+    (run_dir / "report.txt").write_text(text)
+    print(f"\nwrote {run_dir / 'report.txt'}")
+    return 0
+
+
+def _sweep(args):
+    from buildcml import kit, ring, sweep
+    grid = args.grid or sweep.GRID
+    steps = sweep.STEPS if args.steps is None else args.steps
+    args.vb = max(grid)
+    corner = signoff_corner() if args.signoff else kit.corner(args.corner)
+    sweep.check_grid(grid, corner.vcc)
+    request = ring_request(args, corner)
+    if args.signoff:
+        netlist_path, header, folder = signoff_files()
+        run_dir = folder / "sweep"
+        bench = ring.signoff_bench(request, netlist_path, header, run_dir)
+    else:
+        run_dir = Path(args.runs) / request.base
+        bench = ring.prepare(request, run_dir)
+
+    rex = sweep.emitter_resistance(corner.hbt)
+    wiring = sweep.extracted_resistance(bench.netlist)
+    result = sweep.sweep(sweep.ring_runner(bench, run_dir), grid, steps=steps)
+    found = sweep.figures(result, corner, rex, wiring)
+    if args.signoff:
+        print_figures(found)
+        return 0
+
+    title = (f"{ring.BLOCK} at {corner.name}" if args.layout else
+             f"{args.cell} ring of {args.stages} stages at FO{args.fanout}, {corner.name}") + \
+        f": VCC {corner.vcc:.3f} V, {corner.temp:g} C, netlist {bench.netlist}"
+    stop = ring.run_stop(bench.stages, bench.fanout, sweep.SETTLE)
+    text = "\n".join(sweep.report_lines(title, result, corner, rex, wiring, found, stop)) + "\n"
+    print(text, end="")
+    (run_dir / "report.txt").write_text(text)
+    print(f"\nwrote {run_dir / 'report.txt'}")
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # char and verilog
 # ---------------------------------------------------------------------------
 
@@ -321,6 +412,40 @@ def main(argv=None):
     sim.add_argument("--signoff", action="store_true",
                      help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
     sim.set_defaults(run=_sim)
+
+    ring = commands.add_parser("ring", help="ring oscillator of extracted cells: f0, stage delay both ways, power")
+    ring.add_argument("cell")
+    ring.add_argument("--stages", type=int, default=17)
+    ring.add_argument("--fanout", type=int, default=1)
+    ring.add_argument("--corner", default="typ")
+    ring.add_argument("--vb", type=float, help="VB in V from an ideal source, instead of cml_bias")
+    ring.add_argument("--layout", action="store_true", help="the extracted cml_ring17 block instead of a netlist ring")
+    ring.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
+    ring.add_argument("--config", default="signoff/cml.toml")
+    ring.add_argument("--gds", default="build/gds")
+    ring.add_argument("--lef", default="build/lef")
+    ring.add_argument("--runs", default="build/ring")
+    ring.add_argument("--signoff", action="store_true",
+                      help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
+    ring.set_defaults(run=_ring)
+
+    sweep = commands.add_parser("sweep", help="tail current swept through VB: f against the tail current and the "
+                                              "jump to the higher ring mode")
+    sweep.add_argument("cell")
+    sweep.add_argument("--stages", type=int, default=17)
+    sweep.add_argument("--fanout", type=int, default=1)
+    sweep.add_argument("--corner", default="typ")
+    sweep.add_argument("--grid", type=float, nargs="+", help="VB values in V of the coarse grid")
+    sweep.add_argument("--steps", type=int, help="bisection steps on each edge of the normal mode")
+    sweep.add_argument("--layout", action="store_true", help="the extracted cml_ring17 block instead of a netlist ring")
+    sweep.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
+    sweep.add_argument("--config", default="signoff/cml.toml")
+    sweep.add_argument("--gds", default="build/gds")
+    sweep.add_argument("--lef", default="build/lef")
+    sweep.add_argument("--runs", default="build/sweep")
+    sweep.add_argument("--signoff", action="store_true",
+                       help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
+    sweep.set_defaults(run=_sweep)
 
     char = commands.add_parser("char", help="characterise the gates into one Liberty file per corner")
     char.add_argument("cells", nargs="*")
