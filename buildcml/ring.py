@@ -20,25 +20,28 @@ from buildcml.measure import MeasureError
 
 # The supplies and VB rise from 0 over RAMP, and the ring grows out of the
 # small imbalance between the two nodes of each extracted pair. Start-up
-# can leave several edges in the ring, which merged within 600 ps in every
-# run at the three corners.
-RAMP       = 100e-12
-SETTLE     = 800e-12
-STEP       = 0.25e-12
-TD_LIMIT   = 4e-12      # slowest stage delay at FO1 that a run is long enough for, times the fanout
-OPTIONS    = ".option klu"
-TIME_LIMIT = 1800
-TABLE      = "ring.txt"
+# can leave several edges in the ring, which took up to 650 ps to merge in
+# the runs made so far.
+RAMP         = 100e-12
+SETTLE       = 800e-12
+STEP         = 0.25e-12
+TD_LIMIT     = 4e-12      # slowest FO1 stage delay that a run is long enough for, scaled by the fanout
+TIME_LIMIT   = 1800
+TABLE        = "ring.txt"
 
-SWING      = 0.30       # V, initial levels of a ring started with transitions
-BIAS_GROUP = 20         # gates served by one cml_bias
-BIAS       = "cml_bias"
-BLOCK      = "cml_ring17"
-BLOCK_CELL = "cml_buf_x1"
+# The sparse KLU solver runs an extracted ring about three times faster
+# than the default one.
+OPTIONS      = ".option klu"
+
+SWING        = 0.30       # V, initial levels of a ring started with transitions
+BIAS_GROUP   = 20         # gates served by one cml_bias
+BIAS         = "cml_bias"
+BLOCK        = "cml_ring17"
+BLOCK_CELL   = "cml_buf_x1"
 BLOCK_STAGES = 17
 BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
 BLOCK_PORTS  = ("Y", "Y_N", "VB", "VCC", "VEE")
-OUTSIDE_LOAD = 50.0     # ohm, behind each DC block of the block's outputs
+OUTSIDE_LOAD = 50.0       # ohm, behind each DC block of the block's outputs
 
 # ---------------------------------------------------------------------------
 # Oscillation
