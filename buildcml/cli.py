@@ -212,10 +212,10 @@ def _sim(args):
 # ring
 # ---------------------------------------------------------------------------
 
-def ring_request(args, corner):
+def ring_request(args, corner, vb):
     from buildcml import ring
     extracted = Path(args.extracted) if args.extracted else None
-    return ring.Request(args.cell, args.stages, args.fanout, corner, args.vb, args.layout, extracted,
+    return ring.Request(args.cell, args.stages, args.fanout, corner, vb, args.layout, extracted,
                         Path(args.config), Path(args.gds), Path(args.lef))
 
 
@@ -247,13 +247,13 @@ def _ring(args):
     from buildcml import kit, ring
     if args.signoff:
         netlist_path, header, folder = signoff_files()
-        request = ring_request(args, signoff_corner())
+        request = ring_request(args, signoff_corner(), args.vb)
         bench = ring.signoff_bench(request, netlist_path, header, folder / "ring")
         run, _ = ring.simulate(bench, folder / "ring")
         print_figures(run.figures)
         return 0
 
-    request = ring_request(args, kit.corner(args.corner))
+    request = ring_request(args, kit.corner(args.corner), args.vb)
     run_dir = Path(args.runs) / request.label
     bench = ring.prepare(request, run_dir)
     run, _ = ring.simulate(bench, run_dir)
@@ -268,10 +268,11 @@ def _sweep(args):
     from buildcml import kit, ring, sweep
     grid = args.grid or sweep.GRID
     steps = sweep.STEPS if args.steps is None else args.steps
-    args.vb = max(grid)
     corner = signoff_corner() if args.signoff else kit.corner(args.corner)
     sweep.check_grid(grid, corner.vcc)
-    request = ring_request(args, corner)
+
+    # VB always comes from a source here, so no cml_bias is extracted
+    request = ring_request(args, corner, max(grid))
     if args.signoff:
         netlist_path, header, folder = signoff_files()
         run_dir = folder / "sweep"

@@ -19,9 +19,9 @@ from buildcml.measure import MeasureError
 # ---------------------------------------------------------------------------
 
 # The supplies and VB rise from 0 over RAMP, and the ring grows out of the
-# small imbalance between the two nodes of each extracted pair. Start-up
-# can leave several edges in the ring, which took up to 650 ps to merge in
-# the runs made so far.
+# small imbalance between the two nodes of each extracted pair. SETTLE
+# leaves room for a start with several edges, which can take 500 ps to
+# merge into one.
 RAMP         = 100e-12
 SETTLE       = 800e-12
 STEP         = 0.25e-12
@@ -215,12 +215,7 @@ def measure_ring(time, stages, start, stop, supply=None):
         raise UnsettledError(f"window holds {fewest} whole periods of a stage, under {MIN_PERIODS + 1}: "
                              "the run is too short for this ring")
 
-    # period over whole periods
-    periods = [(rising[-1] - rising[0]) / (len(rising) - 1) for rising in risings]
-    period = float(np.mean(periods))
-    spread = (max(periods) - min(periods)) / period
-    if spread > PERIOD_SPREAD:
-        raise UnsettledError(f"stage periods differ by {spread * 100:.2f}%: the ring has not settled")
+    period = common_period([(rising[-1] - rising[0]) / (len(rising) - 1) for rising in risings])
     whole = int((stop - start) / period) - 1
     if whole < MIN_PERIODS:
         raise UnsettledError(f"window holds {whole} whole periods with one to spare, under {MIN_PERIODS}")
@@ -239,10 +234,23 @@ def measure_ring(time, stages, start, stop, supply=None):
     power = mean_power(time, supply, *span) if supply is not None else math.nan
     result = RingResult(len(stages), True, "", swings_over((window >= span[0]) & (window <= span[1])), power,
                         span, period, tuple(float(delay) for delay in delays), differential, growth)
+    check_mode(result)
+    return result
+
+
+def common_period(periods):
+    """Mean period of the stages, which must agree."""
+    period = float(np.mean(periods))
+    spread = (max(periods) - min(periods)) / period
+    if spread > PERIOD_SPREAD:
+        raise UnsettledError(f"stage periods differ by {spread * 100:.2f}%: the ring has not settled")
+    return period
+
+
+def check_mode(result):
     if abs(result.loop_phase - result.mode) > MODE_SLACK:
         raise UnsettledError(f"the loop phase is {result.loop_phase:.3f} half-turns, not an odd number: "
                              "the ring has not settled")
-    return result
 
 
 def mean_power(time, supply, start, stop):

@@ -185,6 +185,29 @@ def test_stages_at_different_periods_are_unsettled():
         ring.measure_ring(time, stages, START, STOP)
 
 
+@pytest.mark.parametrize("spread, settled", [(0.0048, True), (0.0052, False)])
+def test_period_spread_just_either_side_of_the_limit(spread, settled):
+    periods = [100 * PS, 100 * PS * (1 + spread), 100.2 * PS]
+    if settled:
+        assert ring.common_period(periods) == pytest.approx(np.mean(periods))
+    else:
+        with pytest.raises(ring.UnsettledError, match="periods differ"):
+            ring.common_period(periods)
+
+
+@pytest.mark.parametrize("phase, settled", [(1.048, True), (0.952, True), (1.052, False), (2.94, False),
+                                            (3.04, True)])
+def test_loop_phase_just_either_side_of_the_slack(phase, settled):
+    # 17 stages of 3 ps over a period that puts the loop phase where asked
+    result = ring.RingResult(17, True, "", (), period=2 * 17 * 3 * PS / phase, delays=(3 * PS,) * 17)
+    assert result.loop_phase == pytest.approx(phase)
+    if settled:
+        ring.check_mode(result)
+    else:
+        with pytest.raises(ring.UnsettledError, match="loop phase"):
+            ring.check_mode(result)
+
+
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------

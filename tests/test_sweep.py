@@ -5,6 +5,7 @@
 import math
 import re
 import threading
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +13,7 @@ from buildcml import kit, sweep
 from buildcml.errors import BuildError
 from buildcml.spice import SpiceError
 
+ROOT = Path(__file__).parent.parent
 GRID = (0.90, 0.96, 1.02, 1.08, 1.14, 1.20)
 
 
@@ -209,3 +211,22 @@ def test_figures_carry_the_bound_at_the_threshold():
     assert found["swing_bound_mV"] == pytest.approx(sweep.swing_bound(27, 48.52, current) * 1e3)
     assert found["swing_bound_wired_mV"] == pytest.approx(sweep.swing_bound(27, 57.52, current) * 1e3)
     assert found["jump"] == 1 and found["jump_ratio"] > 1.5
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, message", [
+    (["sweep", "cml_and2"], "not a buffer"),
+    (["sweep", "cml_buf_x1", "--grid", "0.9", "5.0"], "5 V lies outside"),
+    (["sweep", "cml_buf_x1", "--layout", "--gds", "nowhere"], "cml_ring17 is not built"),
+    (["sweep", "cml_buf_x1", "--corner", "nocorner"], "unknown corner"),
+])
+def test_sweep_command_refuses_in_one_line(arguments, message, capsys, monkeypatch, tmp_path):
+    from buildcml import cli
+    monkeypatch.chdir(ROOT)
+    status = cli.main(arguments + ["--runs", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error.startswith("buildcml: ") and message in error and len(error.strip().splitlines()) == 1

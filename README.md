@@ -83,9 +83,9 @@ described in `doc/stage_bench.rst`.
 | Output swing, FO1                        | 297 to 299 mV |       |
 
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
-`doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the Liberty and
-Verilog views in `doc/characterisation.rst` and the design review in
-`doc/design_review.rst`.
+`doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the ring bench
+and mode sweep in `doc/ring.rst`, the Liberty and Verilog views in
+`doc/characterisation.rst` and the design review in `doc/design_review.rst`.
 
 Blocks use the gates through the views below. Each gate pin takes VCC as its
 related power pin and a pseudo-ground at the gate's own low level as its
@@ -134,6 +134,8 @@ The `buildcml` command holds the steps.
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
 | `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
 | `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
+| `buildcml ring cml_buf_x1 --stages 17 --fanout 2` | ring of extracted cells from rest: f0, Td = 1/(2nf0) beside the measured stage delay, their gap, power per stage and swing; `--layout` takes the extracted cml_ring17 |
+| `buildcml sweep cml_buf_x1`               | tail current swept through VB, the ring started from 1 and 3 transitions: f against tail current, the edge of the normal mode by bisection, the jump to a higher mode if any and the 6(kT/q + Rex·Ic) bound |
 
 In Python, `from buildcml.cells import cml_buf_x1` gives a function that
 returns the Hdl21 module. Its keywords are `tail_current`, `load_resistance`,
