@@ -107,7 +107,7 @@ def edge(points):
     """The edge of the normal mode among one start's points, or None."""
     ordered = sorted(points, key=lambda point: point.vb, reverse=True)
     if len({point.start for point in ordered}) > 1:
-        raise BuildError("an edge is found among the points of one start")
+        raise BuildError("an edge is sought among the points of one start, not several")
     if len({point.vb for point in ordered}) != len(ordered):
         raise BuildError("two points of one start share a VB")
     above = None
