@@ -28,10 +28,12 @@ SUPPLY_STRAP_WIDTH = 6.0
 TAP_LANDING        = 4.32
 
 
-def rail_centres(placed, net):
-    """y of every rail of net in the placed rows."""
+def rail_centres(placed, net, x1=None, x2=None):
+    """y of every rail of net in the placed rows, or only those that run under all of x1 to x2."""
     centres = set()
     for item in placed:
+        if x1 is not None and not (item.x <= x1 + 1e-6 and x2 <= item.x + item.width + 1e-6):
+            continue
         bottom, top = item.y, item.y + frame.CELL_HEIGHT
         low_net, high_net = ("VEE", "VCC") if item.row == 0 else ("VCC", "VEE")
         if net == low_net:
@@ -49,25 +51,26 @@ def slot(placed, name):
 
 
 def straps(placed, die_top):
-    right_low, right_high = (slot(placed, name) for name in ring.RIGHT_ALIGNED)
-    middle = [slot(placed, name) for name in ring.SUPPLY_TAPS]
-
-    # VB: the landings of the two right-hand taps, one over the other
-    x = right_low.x + TAP_LANDING
+    # VB: the landings of the two aligned taps, one over the other
+    low, high = (slot(placed, name) for name in ring.RIGHT_ALIGNED)
+    x = low.x + TAP_LANDING
     landings = [item.y + frame.VB_CENTRE if item.row == 0 else item.y + frame.CELL_HEIGHT - frame.VB_CENTRE
-                for item in (right_low, right_high)]
+                for item in (low, high)]
     half = frame.VB_WIDTH / 2
     found = [merge.Strap("VB", "Metal4", (x - frame.STRAP_VB_WIDTH / 2, min(landings) - half,
                                           x + frame.STRAP_VB_WIDTH / 2, max(landings) + half))]
 
-    # VEE over the right-hand column, VCC over the taps in the middle
+    # supplies over the whole height, with cuts on the rails of their own
+    # net that run under the whole strap
     half = SUPPLY_STRAP_WIDTH / 2
-    crossings = tuple(("TopVia2", y) for y in rail_centres(placed, "VEE"))
-    found.append(merge.Strap("VEE", "TopMetal2", (x - half, 0.0, x + half, die_top), crossings))
-    for item in middle:
-        centre = item.x + item.width / 2
-        crossings = tuple(("TopVia2", y) for y in rail_centres(placed, "VCC"))
-        found.append(merge.Strap("VCC", "TopMetal2", (centre - half, 0.0, centre + half, die_top), crossings))
+    for net, name, offset in ring.SUPPLY_STRAPS:
+        item = slot(placed, name)
+        centre = item.x + item.width / 2 + offset
+        rails = rail_centres(placed, net, centre - half, centre + half)
+        if not rails:
+            raise BuildError(f"the {net} strap over {name} crosses no {net} rail")
+        crossings = tuple(("TopVia2", y) for y in rails)
+        found.append(merge.Strap(net, "TopMetal2", (centre - half, 0.0, centre + half, die_top), crossings))
     return found
 
 

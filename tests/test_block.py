@@ -186,15 +186,25 @@ def test_rail_centres():
 
 def test_straps_over_the_tap_columns():
     found = list(placed_ring().values())
-    straps = {(strap.net, strap.box[0]): strap for strap in block.straps(found, 40.2)}
+    straps = {(strap.net, round(strap.box[0], 3)): strap for strap in block.straps(found, 40.2)}
     tap = placed_ring()["tap1"]
-    vb = straps["VB", tap.x + 4.32 - 0.5]
+    vb = straps["VB", round(tap.x + 4.32 - 0.5, 3)]
     assert vb.layer == "Metal4"
     assert vb.box[1] == pytest.approx(1.2 + 3.41 - 0.63)
     assert vb.box[3] == pytest.approx(39.0 - 3.41 + 0.63)
-    vee = straps["VEE", tap.x + 4.32 - 3.0]
+    vee = straps["VEE", round(tap.x + 4.32 - 3.0, 3)]
     assert vee.cuts == (("TopVia2", 1.2), ("TopVia2", 39.0))
-    assert sum(1 for strap in straps.values() if strap.net == "VCC") == 2
+    assert sum(1 for strap in straps.values() if strap.net == "VCC") == 3
+    obuf = placed_ring()["obuf"]
+    assert straps["VEE", round(obuf.x + obuf.width / 2 - 15.0, 3)].cuts == (("TopVia2", 1.2),)
+    assert straps["VCC", round(obuf.x + obuf.width / 2 + 9.0, 3)].cuts == (("TopVia2", 20.1),)
+
+
+def test_rails_under_a_strap_only():
+    found = list(placed_ring().values())
+    obuf = placed_ring()["obuf"]
+    assert block.rail_centres(found, "VEE", obuf.x + 1, obuf.x + 7) == [1.2]
+    assert block.rail_centres(found, "VEE", obuf.x + obuf.width - 1, obuf.x + obuf.width + 5) == []
 
 
 @pytest.mark.parametrize("width, count", [(6.0, 3), (4.9, 2), (2.8, 1)])

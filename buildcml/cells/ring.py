@@ -85,7 +85,17 @@ SECOND_ROW = (
     Slot("tap4", TAP, 1, False),
 )
 
-# cells whose right edges line up in the two rows, and the taps under the
-# VCC straps
+# cells whose right edges line up in the two rows; their taps land the VB
+# strap that joins the rows
 RIGHT_ALIGNED = ("tap1", "tap4")
-SUPPLY_TAPS   = ("tap2", "tap3")
+
+# TopMetal2 supply straps: net, the slot under the strap's centre and an
+# offset from that slot's centre in um. The output buffer draws 13 mA, so
+# it has a strap of each supply over it.
+SUPPLY_STRAPS = (
+    ("VEE", "tap1", 0.0),
+    ("VCC", "tap2", 0.0),
+    ("VCC", "tap3", 0.0),
+    ("VEE", "obuf", -12.0),
+    ("VCC", "obuf", 12.0),
+)
