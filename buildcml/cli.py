@@ -253,21 +253,50 @@ def signoff_files():
     return netlist_path, header, folder
 
 
+def block_comparison(request, bench, run, folder, point):
+    """Beside the block's own stage delay: the Liberty delay at the ring's loads and the gate-delay estimate."""
+    from buildcml import fanout, liberty_ring, ring
+    from buildcml.cells import ring as layout
+    from buildcml.study import tables
+    from buildcml.study.estimate import gate_delay
+    if not run.result.oscillates:
+        return {}
+    cells = [layout.STAGE, layout.OUTPUT]
+    extracted = fanout.extract_cells(cells, request.config, Path(folder) / "cells")
+    netlists = {cell: extracted / f"{cell}.spice" for cell in cells}
+    found = liberty_ring.block_figures(run.result.td_f0, bench.netlist, netlists,
+                                       liberty_ring.library_path(request.corner.name))
+    extraction = tables.extract_all([point], netlists[layout.STAGE], Path(folder) / "estimate")[0]
+    found["estimate_td_ps"] = gate_delay(tables.device_inputs(extraction)).total * 1e12
+    found["estimate_over_ring"] = found["estimate_td_ps"] / (run.result.td_f0 * 1e12)
+    return found
+
+
 def _ring(args):
     from buildcml import kit, ring
+    from buildcml.study import npn
     if args.signoff:
         netlist_path, header, folder = signoff_files()
         request = ring_request(args, signoff_corner(), args.vb)
         bench = ring.signoff_bench(request, netlist_path, header, folder / "ring")
         run, _ = ring.simulate(bench, folder / "ring")
-        print_figures(run.figures)
+        figures = dict(run.figures)
+        if args.layout:
+            point = npn.signoff_point(request.corner.name, request.corner.temp, os.environ["SIGNOFF_HEADER"])
+            figures.update(block_comparison(request, bench, run, folder, point))
+        print_figures(figures)
         return 0
 
     request = ring_request(args, kit.corner(args.corner), args.vb)
     run_dir = Path(args.runs) / request.label
     bench = ring.prepare(request, run_dir)
     run, _ = ring.simulate(bench, run_dir)
-    text = "\n".join(ring.report_lines(request, bench, run)) + "\n"
+    lines = ring.report_lines(request, bench, run)
+    if args.layout:
+        extra = block_comparison(request, bench, run, run_dir, npn.kit_point(request.corner.name))
+        lines += ["", "beside the block's stage delay (Td from f0)",
+                  *(f"{name:26s} {value:10.4f}" for name, value in extra.items())]
+    text = "\n".join(lines) + "\n"
     print(text, end="")
     (run_dir / "report.txt").write_text(text)
     print(f"\nwrote {run_dir / 'report.txt'}")

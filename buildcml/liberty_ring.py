@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from buildcml import liberty, parasitics
 from buildcml.cells import ring
@@ -125,3 +126,42 @@ def gap_percent(liberty_delay, ring_delay):
     if ring_delay <= 0 or liberty_delay <= 0:
         raise BuildError(f"delays must be positive, got {liberty_delay:.4g} and {ring_delay:.4g} s")
     return 100 * abs(liberty_delay - ring_delay) / ring_delay
+
+
+# ---------------------------------------------------------------------------
+# Beside the ring bench
+# ---------------------------------------------------------------------------
+
+def library_path(corner, folder="lib"):
+    return Path(folder) / f"cml_{corner}.lib"
+
+
+def pair_mismatch(extracted):
+    """Largest difference between the two nets of a stage pair, as a share of the larger, and its stage."""
+    worst = None
+    for stage in range(1, ring.STAGES + 1):
+        net, complement = ring.stage_nets(stage)
+        values = [parasitics.wiring_capacitance(extracted, name, partner=other)
+                  for name, other in ((net, complement), (complement, net))]
+        share = 100 * abs(values[0] - values[1]) / max(values)
+        if worst is None or share > worst[0]:
+            worst = (share, stage)
+    return worst
+
+
+def block_figures(ring_delay, ring_netlist, cell_netlists, lib_path):
+    """The Liberty stage delay of the ring's stages and its gap from the ring's own, as name = value."""
+    library = liberty.read(lib_path)
+    extracted = {cell: parasitics.read_extracted(path) for cell, path in cell_netlists.items()}
+    block = parasitics.read_extracted(ring_netlist)
+    loads = stage_loads(block, extracted, library)
+    estimate, _ = ring_estimate(library, loads)
+    mismatch, stage = pair_mismatch(block)
+    return {
+        "liberty_td_ps":        estimate * 1e12,
+        "liberty_gap_pct":      gap_percent(estimate, ring_delay),
+        "route_mean_fF":        sum(load.route for load in loads) / len(loads) * 1e15,
+        "route_max_fF":         max(load.route for load in loads) * 1e15,
+        "pair_mismatch_pct":    mismatch,
+        "pair_mismatch_stage":  stage,
+    }

@@ -159,3 +159,16 @@ def test_gap_percent(liberty_delay, ring_delay, gap):
 def test_gap_refuses_a_ring_that_gave_no_delay():
     with pytest.raises(BuildError, match="must be positive"):
         liberty_ring.gap_percent(3 * PS, 0.0)
+
+
+def test_pair_mismatch_picks_the_worst_stage_either_way():
+    caps = []
+    for stage in range(1, ring.STAGES + 1):
+        net, complement = ring.stage_nets(stage)
+        caps += [(net, "0", 2 * FF), (complement, "0", 2 * FF)]
+    caps[2 * 4] = ("s5", "0", 2.2 * FF)            # s5 10% over its partner
+    caps[2 * 10 + 1] = ("s11_n", "0", 2.4 * FF)    # s11_n 20% over its partner
+    share, stage = liberty_ring.pair_mismatch(extracted("cml_ring17", ring.PORTS, caps))
+    assert (round(share, 6), stage) == (round(100 * 0.4 / 2.4, 6), 11)
+    caps[2 * 10 + 1] = ("s11_n", "0", 2 * FF)
+    assert liberty_ring.pair_mismatch(extracted("cml_ring17", ring.PORTS, caps))[1] == 5
