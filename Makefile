@@ -8,7 +8,7 @@ VENV     := .venv
 BIN      := $(VENV)/bin
 BUILDCML := $(BIN)/buildcml
 
-CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap
+CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap cml_obuf
 STICKS   := $(addprefix cells/,$(addsuffix .stick,$(CELLS)))
 
 .PHONY: library venv pex-venv netlists gds lef benches models views test signoff check clean

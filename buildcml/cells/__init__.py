@@ -8,6 +8,7 @@ import itertools
 from buildcml.cells.bias import bias_schematic, cml_bias
 from buildcml.cells.buf import buf_schematic, cml_buf_x1
 from buildcml.cells.gates import aoi21_schematic, and2_schematic, cml_and2, cml_aoi21
+from buildcml.cells.obuf import ObufParams, cml_obuf, obuf_schematic
 from buildcml.cells.stage import StageParams, stage_sizes
 from buildcml.cells.tap import cml_tap, tap_schematic
 from buildcml.errors import BuildError
@@ -19,6 +20,7 @@ CELLS = {
     "cml_aoi21":  cml_aoi21,
     "cml_bias":   cml_bias,
     "cml_tap":    cml_tap,
+    "cml_obuf":   cml_obuf,
 }
 
 # name         plain device table, for writing netlists without hdl21
@@ -28,6 +30,7 @@ SCHEMATICS = {
     "cml_aoi21":  aoi21_schematic,
     "cml_bias":   bias_schematic,
     "cml_tap":    tap_schematic,
+    "cml_obuf":   obuf_schematic,
 }
 
 # name         logic function of Y, with each input 0 or 1
@@ -35,6 +38,7 @@ FUNCTIONS = {
     "cml_buf_x1": lambda A: A,
     "cml_and2":   lambda A, B: A & B,
     "cml_aoi21":  lambda A1, A2, B: 1 - ((A1 & A2) | B),
+    "cml_obuf":   lambda A: A,
 }
 
 # name         Liberty functions of Y and Y_N
@@ -42,6 +46,7 @@ EXPRESSIONS = {
     "cml_buf_x1": ("A", "!A"),
     "cml_and2":   ("A & B", "!(A & B)"),
     "cml_aoi21":  ("!((A1 & A2) | B)", "(A1 & A2) | B"),
+    "cml_obuf":   ("A", "!A"),
 }
 
 
@@ -71,5 +76,5 @@ def sensitising_states(cell, switched):
     return found
 
 
-__all__ = ["CELLS", "EXPRESSIONS", "FUNCTIONS", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias", "cml_buf_x1",
-           "cml_tap", "function_inputs", "sensitising_states", "stage_sizes"]
+__all__ = ["CELLS", "EXPRESSIONS", "FUNCTIONS", "ObufParams", "SCHEMATICS", "StageParams", "cml_and2", "cml_aoi21", "cml_bias",
+           "cml_buf_x1", "cml_obuf", "cml_tap", "function_inputs", "sensitising_states", "stage_sizes"]
