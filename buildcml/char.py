@@ -16,8 +16,12 @@ from buildcml import edges, fanout, kit, lef, liberty, measure, spice
 from buildcml.cells import EXPRESSIONS, FUNCTIONS, function_inputs, sensitising_states
 from buildcml.errors import BuildError
 
-GATES   = ("cml_buf_x1", "cml_and2", "cml_aoi21")
+GATES   = ("cml_buf_x1", "cml_and2", "cml_aoi21", "cml_obuf")
 PLAIN   = ("cml_bias", "cml_tap")
+
+# cml_obuf swings 0.40 V into its own loads but takes its inputs from a gate,
+# so its inputs are driven, measured and stated at the gate's levels.
+DRIVEN_BY = {"cml_obuf": "cml_buf_x1"}
 BIAS    = "cml_bias"
 CORNERS = ("typ", "slow", "fast")
 OUTPUTS = ("Y", "Y_N")
@@ -306,11 +310,13 @@ def senses(arc, stimulus):
     return y, other[y]
 
 
-def point_figures(arc, tables, levels, timing):
+def point_figures(arc, tables, levels, timing, input_levels=None):
     """Edges of one table point: both outputs at each edge of the true input.
 
-    tables holds the waveforms of the rising and of the falling input.
+    tables holds the waveforms of the rising and of the falling input, and
+    the input swings between input_levels where they differ from the outputs'.
     """
+    input_levels = input_levels or levels
     pin = node(arc.pin)
     found, differential, charges = {}, {}, {}
     other = {"rise": "fall", "fall": "rise"}
@@ -319,7 +325,7 @@ def point_figures(arc, tables, levels, timing):
         time = table["time"]
         true_in, comp_in = table[f"v({pin})"], table[f"v({pin}_n)"]
         start, stop = timing.start, timing.stop
-        launched = measure.crossing(time, true_in, levels.at(0.5), stimulus, start, stop)
+        launched = measure.crossing(time, true_in, input_levels.at(0.5), stimulus, start, stop)
         y_sense, y_n_sense = senses(arc, stimulus)
         for output, sense in (("Y", y_sense), ("Y_N", y_n_sense)):
             edge = edges.output_edge(time, table[f"v({node(output)})"], levels, sense, launched, start, stop)
@@ -331,11 +337,11 @@ def point_figures(arc, tables, levels, timing):
         # charge it delivers to the pin is the negative of that.
         for port, sense in ((arc.pin, stimulus), (f"{arc.pin}_N", other[stimulus])):
             delivered = -edges.charge(time, table[f"i(v{node(port)})"], start, stop)
-            charges[(port, sense)] = abs(delivered) / levels.swing
+            charges[(port, sense)] = abs(delivered) / input_levels.swing
     return found, differential, charges
 
 
-def read_arc(arc, run_dir, vectors, files, levels, corner_name):
+def read_arc(arc, run_dir, vectors, files, levels, corner_name, input_levels=None):
     """The tables of one arc from the waveform files of its points."""
     result = ArcResult(arc)
     shape = (len(SLEWS), len(LOADS))
@@ -345,7 +351,7 @@ def read_arc(arc, run_dir, vectors, files, levels, corner_name):
     for index, ((slew, load), names) in enumerate(zip(points, files)):
         try:
             tables = {stimulus: measure.read_table(Path(run_dir) / names[stimulus], vectors) for stimulus in STIMULI}
-            found, differential, charges = point_figures(arc, tables, levels, Timing(slew))
+            found, differential, charges = point_figures(arc, tables, levels, Timing(slew), input_levels)
         except BuildError as error:
             raise CharError(f"{arc.cell} {arc.name} at {corner_name}, slew {slew * 1e12:g} ps, "
                             f"load {load * 1e15:g} fF: {error}") from None
@@ -359,10 +365,13 @@ def read_arc(arc, run_dir, vectors, files, levels, corner_name):
     return result
 
 
-def run_arc(arc, extracted, corner, low, run_dir):
-    text, vectors, files = arc_deck(arc, extracted, corner, low)
+def run_arc(arc, extracted, corner, low, run_dir, input_low=None):
+    """One arc's tables; the inputs swing down to input_low where it is given."""
+    input_low = low if input_low is None else input_low
+    text, vectors, files = arc_deck(arc, extracted, corner, input_low)
     spice.run(text, run_dir, timeout=TIME_LIMIT)
-    result = read_arc(arc, run_dir, vectors, files, edges.Levels(low, corner.vcc), corner.name)
+    result = read_arc(arc, run_dir, vectors, files, edges.Levels(low, corner.vcc), corner.name,
+                      edges.Levels(input_low, corner.vcc))
     for names in files:
         for name in names.values():
             (Path(run_dir) / name).unlink()
@@ -414,7 +423,7 @@ def area(lef_dir, cell):
     return macro.size[0] * macro.size[1]
 
 
-def gate_view(cell, results, point, lef_dir):
+def gate_view(cell, results, point, lef_dir, input_low=None):
     return liberty.Cell(
         name=cell,
         area=area(lef_dir, cell),
@@ -424,6 +433,7 @@ def gate_view(cell, results, point, lef_dir):
         outputs=dict(zip(OUTPUTS, EXPRESSIONS[cell])),
         timings=timing_groups(cell, results),
         max_capacitance=LOADS[-1],
+        input_low=input_low,
     )
 
 
@@ -457,8 +467,10 @@ def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_di
     for cell in cells:
         if cell not in GATES:
             raise CharError(f"{cell} is no gate; buildcml char characterises {' '.join(GATES)}")
+    drivers = [DRIVEN_BY[cell] for cell in cells if cell in DRIVEN_BY]
+    needed = list(dict.fromkeys([*cells, *drivers]))
     if extracted is None:
-        extracted = fanout.extract_cells([*cells, BIAS], config, run_root / "extracted", workers())
+        extracted = fanout.extract_cells([*needed, BIAS], config, run_root / "extracted", workers())
     corners = [kit.corner(name) for name in corners]
     count = workers()
 
@@ -466,8 +478,12 @@ def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_di
     with ThreadPoolExecutor(max_workers=count) as pool:
         jobs = {(cell, corner.name): pool.submit(operating, cell, extracted, corner,
                                                   run_root / corner.name / cell / "op")
-                for cell in cells for corner in corners}
+                for cell in needed for corner in corners}
         points = {key: job.result() for key, job in jobs.items()}
+
+    def input_low(cell, corner_name):
+        driver = DRIVEN_BY.get(cell)
+        return points[(driver, corner_name)].low if driver else None
 
     # the longest tables go first
     work = sorted(((cell, corner, arc) for cell in cells for corner in corners for arc in arcs(cell)),
@@ -475,7 +491,8 @@ def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_di
     with ThreadPoolExecutor(max_workers=count) as pool:
         jobs = {(cell, corner.name, arc): pool.submit(run_arc, arc, extracted, corner,
                                                       points[(cell, corner.name)].low,
-                                                      run_root / corner.name / cell / arc.name)
+                                                      run_root / corner.name / cell / arc.name,
+                                                      input_low(cell, corner.name))
                 for cell, corner, arc in work}
         results = {key: job.result() for key, job in jobs.items()}
 
@@ -486,7 +503,7 @@ def characterise(cells=GATES, corners=CORNERS, config="signoff/cml.toml", lef_di
         views, rows = [], []
         for cell in cells:
             mine = [result for (name, where, _), result in results.items() if name == cell and where == corner.name]
-            views.append(gate_view(cell, mine, points[(cell, corner.name)], lef_dir))
+            views.append(gate_view(cell, mine, points[(cell, corner.name)], lef_dir, input_low(cell, corner.name)))
             rows += crossing_rows(cell, mine)
         vb = float(np.mean([points[(cell, corner.name)].vb for cell in cells]))
         plain = [liberty.Plain(name, area(lef_dir, name), name == BIAS) for name in PLAIN]

@@ -12,6 +12,7 @@ from buildcml.errors import BuildError
 
 TEMPLATE = "cml_4x4"
 PSEUDO_GROUND = "VL"
+INPUT_GROUND  = "VLI"
 
 # units of every number written
 TIME     = 1e-12     # ps
@@ -47,6 +48,7 @@ class Cell:
     outputs: dict         # pin -> function
     timings: list
     max_capacitance: float
+    input_low: float = None     # pseudo-ground of the inputs where another cell's swing drives them
 
 
 @dataclass(frozen=True)
@@ -115,6 +117,10 @@ def voltage_name(cell):
     return f"{PSEUDO_GROUND}_{cell}"
 
 
+def input_voltage_name(cell):
+    return f"{INPUT_GROUND}_{cell}"
+
+
 def supply_pins(bias_pin=True):
     lines = [
         "    pg_pin (VCC) { voltage_name : VCC ; pg_type : primary_power ; }",
@@ -137,6 +143,11 @@ def cell_lines(cell, library):
         *supply_pins(),
         f"    pg_pin ({PSEUDO_GROUND}) {{ voltage_name : {voltage_name(cell.name)} ; pg_type : internal_ground ; }}",
     ]
+    input_ground = PSEUDO_GROUND
+    if cell.input_low is not None:
+        input_ground = INPUT_GROUND
+        lines.append(f"    pg_pin ({INPUT_GROUND}) {{ voltage_name : {input_voltage_name(cell.name)} ; "
+                     "pg_type : internal_ground ; }")
     for pin, (rise, fall) in cell.inputs.items():
         rise, fall = (finite(value, f"{what} {pin} capacitance") / LOAD for value in (rise, fall))
         if rise <= 0 or fall <= 0:
@@ -145,7 +156,7 @@ def cell_lines(cell, library):
             f"    pin ({pin}) {{",
             "      direction : input ;",
             "      related_power_pin : VCC ;",
-            f"      related_ground_pin : {PSEUDO_GROUND} ;",
+            f"      related_ground_pin : {input_ground} ;",
             f"      capacitance : {fixed((rise + fall) / 2, what)} ;",
             f"      rise_capacitance : {fixed(rise, what)} ;",
             f"      fall_capacitance : {fixed(fall, what)} ;",
@@ -203,8 +214,9 @@ def render(library):
     if len(set(names)) != len(names):
         raise LibertyError(f"{what} names a cell twice")
     for cell in library.cells:
-        if not 0 < vcc - finite(cell.low, f"{what} {cell.name} pseudo-ground") < vcc:
-            raise LibertyError(f"{what} {cell.name}: pseudo-ground {cell.low} V lies outside 0 to VCC")
+        for low, label in ((cell.low, "pseudo-ground"), (cell.input_low, "input pseudo-ground")):
+            if low is not None and not 0 < vcc - finite(low, f"{what} {cell.name} {label}") < vcc:
+                raise LibertyError(f"{what} {cell.name}: {label} {low} V lies outside 0 to VCC")
 
     lines = [
         BANNER.format(file=f"{library.name}.lib").rstrip("\n"),
@@ -241,6 +253,8 @@ def render(library):
         "  voltage_map (VEE, 0) ;",
         f"  voltage_map (VB, {fixed(library.vb, what + ' VB')}) ;",
         *(f"  voltage_map ({voltage_name(cell.name)}, {fixed(cell.low, what)}) ;" for cell in library.cells),
+        *(f"  voltage_map ({input_voltage_name(cell.name)}, {fixed(cell.input_low, what)}) ;"
+          for cell in library.cells if cell.input_low is not None),
         f"  lu_table_template ({TEMPLATE}) {{",
         "    variable_1 : input_net_transition ;",
         "    variable_2 : total_output_net_capacitance ;",

@@ -54,7 +54,7 @@ def test_input_pairs_in_port_order(library):
 
 def test_every_npn_is_under_test(library):
     labels = [device.label for device in benches.devices(library)]
-    assert len(labels) == len(set(labels)) == 2 * (5 + 9 + 16 + 4)
+    assert len(labels) == len(set(labels)) == 2 * (5 + 9 + 16 + 13 + 4)
     assert {"xaoi21.qa1", "xbias.qo", "xaoi21_r.qa1", "xbias_r.qo"} <= set(labels)
     deck = benches.headroom_deck(library)
     for label in labels:

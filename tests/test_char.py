@@ -171,6 +171,34 @@ def test_input_capacitance_from_charge_by_hand():
     assert charges[("A", "rise")] / FF == pytest.approx(2.9e-15 / 0.29 / FF, rel=0.03)
 
 
+def test_input_swing_of_its_own_by_hand():
+    # cml_obuf takes a 400 mV input ramp here against 290 mV outputs. Its
+    # 50% point at 3.75 V is still at 25 ps; the outputs' middle, 3.805 V,
+    # would be 1.375 ps later. Charge is taken over the input's 400 mV.
+    arc = char.Arc("cml_obuf", "A", (), True)
+    tables = synthetic()
+    own = edges.Levels(3.55, HIGH)
+    for table in tables.values():
+        share = (table["v(a)"] - LOW) / (HIGH - LOW)
+        table["v(a)"] = own.low + own.swing * share
+        table["v(a_n)"] = HIGH + own.low - table["v(a)"]
+    spike = np.where((TIME > 21 * PS) & (TIME < 23 * PS), -4.0e-15 / (2 * PS), 0.0)
+    tables["rise"]["i(va)"] = spike
+    found, _, charges = char.point_figures(arc, tables, LEVELS, TIMING, own)
+    assert found[("Y", "rise", "delay")] / PS == pytest.approx(3.0, abs=0.01)
+    assert found[("Y_N", "rise", "delay")] / PS == pytest.approx(7.0, abs=0.01)
+    assert charges[("A", "rise")] / FF == pytest.approx(10.0, rel=0.03)
+
+    wrong, _, _ = char.point_figures(arc, tables, LEVELS, TIMING)
+    assert wrong[("Y", "rise", "delay")] / PS == pytest.approx(3.0 - 1.375, abs=0.01)
+
+
+def test_buffer_arc_and_driver():
+    assert char.arcs("cml_obuf") == [char.Arc("cml_obuf", "A", (), True)]
+    assert char.DRIVEN_BY == {"cml_obuf": "cml_buf_x1"}
+    assert set(char.DRIVEN_BY.values()) <= set(char.GATES)
+
+
 def test_levels_refuse_high_below_low():
     with pytest.raises(edges.EdgeError):
         edges.Levels(3.95, 3.66)

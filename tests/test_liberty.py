@@ -69,6 +69,22 @@ def test_round_trip_keeps_every_figure():
     assert np.allclose(table.slews, SLEWS) and np.allclose(table.loads, LOADS)
 
 
+def test_input_pseudo_ground_of_a_buffer():
+    cell = buffer(name="cml_obuf", low=3.545, input_low=3.661)
+    parsed = liberty.parse(liberty.render(library([buffer(), cell])))
+    maps = {args[0]: float(args[1]) for args in parsed.attributes["voltage_map"]}
+    assert maps["VL_cml_obuf"] == 3.545 and maps["VLI_cml_obuf"] == 3.661
+    found = parsed.one("cell", "cml_obuf")
+    grounds = {group.args[0]: group.attributes for group in found.all("pg_pin")}
+    assert grounds["VLI"]["voltage_name"] == "VLI_cml_obuf" and grounds["VL"]["voltage_name"] == "VL_cml_obuf"
+    assert found.one("pin", "A").attributes["related_ground_pin"] == "VLI"
+    assert found.one("pin", "Y").attributes["related_ground_pin"] == "VL"
+    plain = parsed.one("cell", "cml_buf_x1")
+    assert "VLI" not in [group.args[0] for group in plain.all("pg_pin")]
+    with pytest.raises(liberty.LibertyError, match="input pseudo-ground"):
+        liberty.render(library([buffer(input_low=3.96)]))
+
+
 def test_table_interpolation_by_hand():
     table = liberty.Table(np.array(SLEWS), np.array(LOADS), grid(3.0))
     # 7.5 ps lies half way from 5 to 10 ps (rows 1 and 2), 14 fF half way
@@ -213,13 +229,17 @@ def committed(corner):
 
 def test_committed_pseudo_grounds_sit_near_the_design_swing():
     # The swing is the tail current times RL, 1.5 mA by 200 ohm at the
-    # design point, and each corner moves it by some percent only.
+    # design point (8 mA by 50 ohm for cml_obuf), and each corner moves it
+    # by some percent only. cml_obuf's inputs sit at its driver's levels.
     for corner, vcc in (("typ", 3.95), ("slow", 3.871), ("fast", 4.029)):
         maps = {args[0]: float(args[1]) for args in committed(corner).attributes["voltage_map"]}
         assert maps["VCC"] == pytest.approx(vcc)
         for name, volts in maps.items():
-            if name.startswith("VL_"):
+            if name == "VL_cml_obuf":
+                assert 0.36 <= vcc - volts <= 0.44, (corner, name)
+            elif name.startswith("VL_"):
                 assert 0.27 <= vcc - volts <= 0.33, (corner, name)
+        assert maps["VLI_cml_obuf"] == maps["VL_cml_buf_x1"]
 
 
 def test_committed_bias_is_one_vbe_over_the_tail_emitter():
@@ -245,7 +265,7 @@ def test_differential_crossing_lies_between_the_single_ended_ones(corner):
     # Y and Y_N move straight past each other, so their difference crosses
     # zero between the two 50% points of the same edge.
     groups = crossing_groups(corner)
-    assert len(groups) == 2 * (1 + 2 + 3)
+    assert len(groups) == 2 * (1 + 2 + 3 + 1)
     for key, group in groups.items():
         for y, y_n, both in zip(group[("Y", "single")], group[("Y_N", "single")], group[("Y-Y_N", "differential")]):
             assert min(y, y_n) - 0.05 <= both <= max(y, y_n) + 0.05, key
@@ -254,7 +274,10 @@ def test_differential_crossing_lies_between_the_single_ended_ones(corner):
 def test_committed_static_power_is_vcc_times_the_currents():
     # At typ the tail carries 1.41 mA (the bias bench) and each in-cell
     # follower 1.0 mA, all from VCC: cml_buf_x1 has none and cml_and2 two.
+    # The same bias puts 8 mA x 1.41 / 1.5 in the tail of cml_obuf, beside
+    # four followers and 0.75 mA in its base strings.
     cells = {cell.args[0]: cell for cell in committed("typ").all("cell")}
-    for name, milliamperes in (("cml_buf_x1", 1.41), ("cml_and2", 1.41 + 2 * 1.0)):
+    for name, milliamperes in (("cml_buf_x1", 1.41), ("cml_and2", 1.41 + 2 * 1.0),
+                               ("cml_obuf", 8 * 1.41 / 1.5 + 4 * 1.0 + 0.75)):
         microwatts = float(cells[name].attributes["cell_leakage_power"])
         assert microwatts == pytest.approx(3.95 * milliamperes * 1e3, rel=0.05), name
