@@ -376,25 +376,25 @@ def obuf_deck(library):
     lines, ports = buffer_lines(library, cell_vcc="vcc_obuf")
     lines = ["Vvcc vcc 0 {vdd}", "Vvcc_obuf vcc_obuf 0 {vdd}", f"xbias vb vcc 0 {BIAS}", *lines]
 
-    # second low and second high of the schedule, each 5 ps before its vector ends
-    low, high = (time * 1e12 for time in sample_times(library, BUFFER)[2:4])
+    # The run is put on an even time step, so that a level is one sample.
+    # meas would print each level as a figure of its own.
+    tail = f"@q.x{short}.xqt.qnpn13g2[ic]"
     stop = len(vectors(library, BUFFER)) * HOLD
-    control = ["set num_threads=1", f"save all @q.x{short}.xqt.qnpn13g2[ic]", f"tran {STEP * 1e12:g}p {stop * 1e12:g}p"]
+    low, high = (round(time / STEP) for time in sample_times(library, BUFFER)[2:4])
+    first, last = round(HOLD / STEP), round(stop / STEP)
+    outputs = [f"v({ports[pin]}_o)" for pin in OUTPUTS]
+    control = ["set num_threads=1", f"save all {tail}", f"tran {STEP * 1e12:g}p {stop * 1e12:g}p",
+               f"linearize {' '.join(outputs)} v({short}_dc_y) v(vcc_obuf) i(vvcc_obuf) {tail}"]
     figures = []
-    for pin in OUTPUTS:
-        output, name = ports[pin], pin.lower()
-        first, second = (low, high) if pin == "Y" else (high, low)
-        control += [f"meas tran {name}_low find v({output}_o) at={first:g}p",
-                    f"meas tran {name}_high find v({output}_o) at={second:g}p",
-                    f"let outside_swing_{name}_mv = 1000 * ({name}_high - {name}_low)"]
+    for pin, output in zip(OUTPUTS, outputs):
+        name = pin.lower()
+        up, down = (high, low) if pin == "Y" else (low, high)
+        control.append(f"let outside_swing_{name}_mv = 1000 * ({output}[{up}] - {output}[{down}])")
         figures.append(f"outside_swing_{name}_mv")
-    window = f"from={HOLD * 1e12:g}p to={stop * 1e12:g}p"
-    control += [f"meas tran supply_a avg i(vvcc_obuf) {window}",
-                f"meas tran tail_a avg @q.x{short}.xqt.qnpn13g2[ic] {window}",
-                "meas tran supply_v avg v(vcc_obuf)",
-                "let tail_ma = 1000 * tail_a",
-                "let power_mw = -1000 * supply_a * supply_v",
-                f"let block_drop_mv = 1000 * (supply_v - v({short}_dc_y)[0])",
+    window = f"[{first},{last}]"
+    control += [f"let tail_ma = 1000 * mean({tail}{window})",
+                f"let power_mw = -1000 * mean(i(vvcc_obuf){window} * v(vcc_obuf){window})",
+                f"let block_drop_mv = 1000 * (v(vcc_obuf)[0] - v({short}_dc_y)[0])",
                 f"print {' '.join(figures)} tail_ma power_mw block_drop_mv"]
     return deck_text("buildcml obuf bench", lines, control)
 
