@@ -31,8 +31,11 @@ BIAS    = "cml_bias"
 DRIVER  = "cml_buf_x1"
 OUTPUTS = ("Y", "Y_N")
 
-# outside load of cml_obuf, an instrument behind a DC block
+# outside load of cml_obuf, an instrument behind a DC block; OPEN stands
+# for no load while the block's level is found
 INSTRUMENT = 50.0
+OPEN       = 1e9
+BALANCE    = "balance"
 
 SWING = StageParams().tail_current * StageParams().load_resistance
 HOLD  = 150e-12      # each input vector is held this long
@@ -197,10 +200,12 @@ def source(name, net, bits, true_level, supply=FULL):
     return f"V{name} {net} 0 pwl({text})"
 
 
-def driven_lines(library, cell, supply=FULL, cell_vcc=None):
+def driven_lines(library, cell, supply=FULL, cell_vcc=None, balance=False):
     """The cell with each input pair from a driver; its outputs are left to the caller.
 
-    cell_vcc puts the cell alone on another supply node, for its power.
+    cell_vcc puts the cell alone on another supply node, for its power. With
+    balance, the net `balance` at 1 V takes both wires of every pair to their
+    mid level, and at 0 V leaves them to the schedule.
     """
     short = tag(cell) + supply.suffix
     vb, vcc = supply.rails()["VB"], supply.rails()["VCC"]
@@ -212,8 +217,14 @@ def driven_lines(library, cell, supply=FULL, cell_vcc=None):
         bits = [vector[position] for vector in schedule]
         true, complement = f"{short}_{pin}".lower(), f"{short}_{pin}_n".lower()
         source_true, source_complement = f"s{true}", f"s{complement}"
-        lines.append(source(f"s_{short}_{pin}", source_true, bits, True, supply))
-        lines.append(source(f"s_{short}_{pin}_N", source_complement, bits, False, supply))
+        for name, net, level in ((f"s_{short}_{pin}", source_true, True),
+                                 (f"s_{short}_{pin}_N", source_complement, False)):
+            if balance:
+                lines.append(source(name, f"{net}_s", bits, level, supply))
+                lines.append(f"B{name} {net} 0 V = (1 - v({BALANCE})) * v({net}_s) "
+                             f"+ v({BALANCE}) * (v({vcc}) - {SWING / 2:g})")
+            else:
+                lines.append(source(name, net, bits, level, supply))
         lines.append(f"xd_{short}_{pin} {source_true} {source_complement} {true} {complement} {vb} {vcc} 0 {DRIVER}")
         ports[pin], ports[f"{pin}_N"] = true, complement
     for pin in OUTPUTS:
@@ -236,28 +247,38 @@ def gate_lines(library, cell, supply=FULL):
 def buffer_lines(library, supply=FULL, cell_vcc=None):
     """cml_obuf with each output into a grounded 50 ohm behind an ideal DC block.
 
-    The block is a voltage source at the output's level with the inputs
-    balanced, taken from a second cml_obuf whose two inputs share one mid
-    level. It tracks the corner, supply and extraction by itself, where a
-    large capacitor would ring for the first picoseconds and hold the levels
-    of whatever vector came first.
+    The block is a voltage source, set by block_control to the output's
+    level at the operating point with the inputs balanced and nothing
+    outside. A large capacitor would ring for the first picoseconds and hold
+    the levels of whatever vector came first.
     """
     short = tag(BUFFER) + supply.suffix
-    vb, vcc = supply.rails()["VB"], supply.rails()["VCC"]
-    lines, ports = driven_lines(library, BUFFER, supply, cell_vcc)
-    middle, reference = f"{short}_mid", {pin: f"{short}_dc_{pin}".lower() for pin in OUTPUTS}
-    lines = [f"* {BUFFER}: driven like a gate, each output into {INSTRUMENT:g} ohm behind a DC block", *lines,
-             f"V{short}_mid {middle} 0 {{{supply.vdd}-{SWING / 2:g}}}",
-             f"xdc_{short} {middle} {middle} {reference['Y']} {reference['Y_N']} {vb} {vcc} 0 {BUFFER}"]
+    lines, ports = driven_lines(library, BUFFER, supply, cell_vcc, balance=True)
+    lines = [f"* {BUFFER}: driven like a gate, each output into {INSTRUMENT:g} ohm behind a DC block", *lines]
     for pin in OUTPUTS:
         output = ports[pin]
-        lines += [f"Eblock_{output} {output} {output}_o {reference[pin]} 0 1",
-                  f"Rload_{output} {output}_o 0 {INSTRUMENT:g}"]
+        lines += [f"Vblock_{output} {output} {output}_o 0", f"Rload_{output} {output}_o 0 {INSTRUMENT:g}"]
     return lines, ports
+
+
+def block_control(outputs):
+    """Control lines that set each DC block, before the transient."""
+    lines = [f"alter rload_{output} = {OPEN:g}" for output in outputs]
+    lines += [f"alter v{BALANCE} dc = 1", "op"]
+    for output in outputs:
+        lines += [f"let block_{output} = v({output})", f"alter vblock_{output} dc = block_{output}",
+                  f"alter rload_{output} = {INSTRUMENT:g}"]
+    return lines + [f"alter v{BALANCE} dc = 0"]
+
+
+def buffer_outputs(ports):
+    return [ports[key][pin] for key in ports if key[0] == BUFFER for pin in OUTPUTS]
 
 
 def circuit(library, supplies=(FULL,), buffer=False):
     lines, ports = [], {}
+    if buffer:
+        lines += [f"V{BALANCE} {BALANCE} 0 0", ""]
     for supply in supplies:
         rails = supply.rails()
         lines += [f"* copy at {{{supply.vdd}}}", f"Vvcc{supply.suffix} {rails['VCC']} 0 {{{supply.vdd}}}",
@@ -319,10 +340,10 @@ def headroom_control(found):
 
 
 def headroom_deck(library):
-    lines, _ = circuit(library, (FULL, REDUCED), buffer=True)
+    lines, ports = circuit(library, (FULL, REDUCED), buffer=True)
     found = devices(library, (FULL, REDUCED))
     control = ["set num_threads=1", "save all " + " ".join(current(device) for device in found),
-               transient(library), *headroom_control(found)]
+               *block_control(buffer_outputs(ports)), transient(library), *headroom_control(found)]
     return deck_text("buildcml headroom bench", lines, control)
 
 
@@ -374,7 +395,8 @@ def obuf_deck(library):
     """Swing of cml_obuf into the outside 50 ohm, and its power from its own supply."""
     short = tag(BUFFER)
     lines, ports = buffer_lines(library, cell_vcc="vcc_obuf")
-    lines = ["Vvcc vcc 0 {vdd}", "Vvcc_obuf vcc_obuf 0 {vdd}", f"xbias vb vcc 0 {BIAS}", *lines]
+    lines = ["Vvcc vcc 0 {vdd}", "Vvcc_obuf vcc_obuf 0 {vdd}", f"xbias vb vcc 0 {BIAS}",
+             f"V{BALANCE} {BALANCE} 0 0", *lines]
 
     # The run is put on an even time step, so that a level is one sample.
     # meas would print each level as a figure of its own.
@@ -383,8 +405,9 @@ def obuf_deck(library):
     low, high = (round(time / STEP) for time in sample_times(library, BUFFER)[2:4])
     first, last = round(HOLD / STEP), round(stop / STEP)
     outputs = [f"v({ports[pin]}_o)" for pin in OUTPUTS]
-    control = ["set num_threads=1", f"save all {tail}", f"tran {STEP * 1e12:g}p {stop * 1e12:g}p",
-               f"linearize {' '.join(outputs)} v({short}_dc_y) v(vcc_obuf) i(vvcc_obuf) {tail}"]
+    control = ["set num_threads=1", f"save all {tail}", *block_control([ports[pin] for pin in OUTPUTS]),
+               f"tran {STEP * 1e12:g}p {stop * 1e12:g}p",
+               f"linearize {' '.join(outputs)} v({ports['Y']}) v(vcc_obuf) i(vvcc_obuf) {tail}"]
     figures = []
     for pin, output in zip(OUTPUTS, outputs):
         name = pin.lower()
@@ -394,7 +417,7 @@ def obuf_deck(library):
     window = f"[{first},{last}]"
     control += [f"let tail_ma = 1000 * mean({tail}{window})",
                 f"let power_mw = -1000 * mean(i(vvcc_obuf){window} * v(vcc_obuf){window})",
-                f"let block_drop_mv = 1000 * (v(vcc_obuf)[0] - v({short}_dc_y)[0])",
+                f"let block_drop_mv = 1000 * (v(vcc_obuf)[0] - v({ports['Y']})[0] + {outputs[0]}[0])",
                 f"print {' '.join(figures)} tail_ma power_mw block_drop_mv"]
     return deck_text("buildcml obuf bench", lines, control)
 

@@ -150,19 +150,47 @@ def library():
 
 def test_headroom_deck_blocks_both_outputs(library):
     deck = benches.headroom_deck(library)
-    for suffix, vdd in (("", "{vdd-0.15}"), ("_r", "{vdd-0.021-0.15}")):
-        assert f"Vobuf{suffix}_mid obuf{suffix}_mid 0 {vdd}" in deck
-        assert f"xdc_obuf{suffix} obuf{suffix}_mid obuf{suffix}_mid" in deck
+    lines = deck.splitlines()
+    assert [line.split()[0] for line in lines if line.endswith(" cml_obuf")] == ["xobuf", "xobuf_r"]
+    assert "Vbalance balance 0 0" in lines
+    for suffix, vcc in (("", "vcc"), ("_r", "vcc_r")):
+        for pin in ("a", "a_n"):
+            assert (f"Bs_obuf{suffix}_{pin.upper()} sobuf{suffix}_{pin} 0 V = (1 - v(balance)) * "
+                    f"v(sobuf{suffix}_{pin}_s) + v(balance) * (v({vcc}) - 0.15)") in lines
         for pin in ("y", "y_n"):
-            assert f"Eblock_obuf{suffix}_{pin} obuf{suffix}_{pin} obuf{suffix}_{pin}_o obuf{suffix}_dc_{pin} 0 1" in deck
-            assert f"Rload_obuf{suffix}_{pin} obuf{suffix}_{pin}_o 0 50" in deck
+            output = f"obuf{suffix}_{pin}"
+            assert f"Vblock_{output} {output} {output}_o 0" in lines
+            assert f"Rload_{output} {output}_o 0 50" in lines
+
+    # the blocks take the balanced level with nothing outside, before the run
+    control = lines[lines.index(".control"):]
+    order = [control.index(line) for line in ("alter rload_obuf_y = 1e+09", "alter vbalance dc = 1", "op",
+                                               "alter vblock_obuf_y dc = block_obuf_y",
+                                               "alter rload_obuf_y = 50", "alter vbalance dc = 0")]
+    assert order == sorted(order)
+    assert order[-1] < next(index for index, line in enumerate(control) if line.startswith("tran"))
     assert "cml_obuf" not in benches.swing_deck(library)
 
 
-def test_replica_is_no_device_under_test(library):
+def test_obuf_devices_are_under_test(library):
     labels = [device.label for device in benches.devices(library)]
-    assert "xobuf.qt" in labels and "xobuf_r.qc1" in labels
-    assert not any(label.startswith("xdc_") for label in labels)
+    assert sum(label.startswith("xobuf.") for label in labels) == 13
+    assert sum(label.startswith("xobuf_r.") for label in labels) == 13
+
+
+def test_block_holds_the_balanced_level(library, tmp_path):
+    """The transient opens with each outside load at the level it had balanced."""
+    lines = benches.obuf_deck(library).splitlines()
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    probe = ["let drop = v(obuf_y)[0] - v(obuf_y_o)[0]", "let idle = v(obuf_y_n)[0] - v(obuf_y_n_o)[0]",
+             "print drop idle"]
+    deck = "\n".join(lines[:run + 1] + probe + lines[run + 1:]) + "\n"
+    found = spice.results(spice.run(benches.schematic_deck(deck, NETLISTS, "typ"), tmp_path, 300),
+                          ["drop", "idle", "tail_ma", "block_drop_mv"])
+    # both blocks hold one level, VCC less half the tail current in 50 ohm
+    assert found["drop"] == pytest.approx(found["idle"], abs=1e-3)
+    assert found["drop"] == pytest.approx(3.95 - found["block_drop_mv"] / 1000, abs=1e-4)
+    assert found["block_drop_mv"] == pytest.approx(found["tail_ma"] / 2 * 50.0, rel=0.03)
 
 
 def test_obuf_deck_figures(library):
