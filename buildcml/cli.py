@@ -152,7 +152,11 @@ def print_gate_table(cell, corner, figures, columns):
 
 
 def _sim(args):
-    from buildcml import fanout, kit
+    from buildcml import benches, fanout, kit
+
+    if args.cell == benches.BUFFER:
+        raise BuildError(f"{args.cell} drives a pad, not a copy of itself, so it has no stage bench; "
+                         "its figures come from the obuf bench")
 
     schematic = Path(args.netlists) / f"{args.cell}.spice"
     macro = Path(args.lef) / f"{args.cell}.lef"

@@ -9,6 +9,7 @@ import hdl21
 import pytest
 
 from buildcml import benches, netlist, spice
+from buildcml.cli import main
 from buildcml.cells import FUNCTIONS, SCHEMATICS, ObufParams, cml_obuf
 from buildcml.cells import obuf
 from buildcml.cells.stage import RPPD, VBE_FOLLOWER, VCC_NOMINAL, cmim_capacitance
@@ -102,6 +103,11 @@ def test_params_are_checked():
         cml_obuf(tail_current=16e-3)
     with pytest.raises(ValueError, match="RL"):
         cml_obuf(load_resistance=1.0)
+
+
+def test_stage_bench_is_refused(capsys):
+    assert main(["sim", "cml_obuf"]) == 1
+    assert "no stage bench" in capsys.readouterr().err
 
 
 def test_committed_netlist_is_the_generator():
