@@ -206,19 +206,25 @@ def test_obuf_deck_figures(library):
 
 
 def test_obuf_figures_by_hand(library, tmp_path):
-    """Swing, block level and power against the tail current, typ schematic."""
-    text = benches.schematic_deck(benches.obuf_deck(library), NETLISTS, "typ")
-    found = spice.results(spice.run(text, tmp_path, 300),
-                          ["outside_swing_y_mv", "outside_swing_y_n_mv", "tail_ma", "power_mw", "block_drop_mv"])
+    """Swing, tail current, block level and power by hand, typ schematic."""
+    lines = benches.obuf_deck(library).splitlines()
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    probe = ["let emitter = v(xobuf.te)[0]", "print emitter"]
+    deck = "\n".join(lines[:run + 1] + probe + lines[run + 1:]) + "\n"
+    found = spice.results(spice.run(benches.schematic_deck(deck, NETLISTS, "typ"), tmp_path, 300),
+                          ["emitter", "outside_swing_y_mv", "outside_swing_y_n_mv", "tail_ma", "power_mw",
+                           "block_drop_mv"])
+
+    # the tail current is its emitter voltage over rt, less the base current
     tail = found["tail_ma"]
-    assert 7.0 < tail < 9.0
+    assert tail == pytest.approx(found["emitter"] / resistance(table()["rt"]) * 1e3, rel=0.02)
 
     # each side switches the tail current into 50 ohm on chip beside 50 ohm outside
     for pin in ("y", "y_n"):
         assert found[f"outside_swing_{pin}_mv"] == pytest.approx(tail * 25.0, rel=0.03)
 
     # balanced, each load carries half the tail current
-    assert found["block_drop_mv"] == pytest.approx(tail / 2 * 50.0, rel=0.05)
+    assert found["block_drop_mv"] == pytest.approx(tail / 2 * 50.0, rel=0.03)
 
     # tail, four followers at 1.0 mA and the two base strings from 3.95 V
     assert found["power_mw"] == pytest.approx(3.95 * (tail + 4.0 + 0.75), rel=0.08)
