@@ -6,14 +6,15 @@
 Headroom, swing and bias benches
 =================================
 
-Three benches hold the gates and the bias cell to the specification's rows
-on device headroom, output swing and tail bias. Their decks are generated
-from the schematic netlists by ``buildcml bench`` and committed under
-``benches/``. signoff runs them on the netlists that ``signoff extract``
-writes (wiring R and C), with its own models, temperature and supply, and
-the committed decks are held equal to rebuilt ones by a ``[[rebuilt]]``
-entry. ``buildcml post`` turns what the headroom and swing runs wrote into
-the figures that signoff judges.
+Three benches hold the gates, cml_obuf and the bias cell to the
+specification's rows on device headroom, output swing and tail bias, and a
+fourth records the figures of cml_obuf into an outside 50 Ω. Their decks
+are generated from the schematic netlists by ``buildcml bench`` and
+committed under ``benches/``. signoff runs them on the netlists that
+``signoff extract`` writes (wiring R and C), with its own models,
+temperature and supply, and the committed decks are held equal to rebuilt
+ones by a ``[[rebuilt]]`` entry. ``buildcml post`` turns what the headroom and swing runs wrote into
+the figures that signoff judges, with the cell and device that set each.
 
 1. Circuit
 ==========
@@ -21,15 +22,19 @@ the figures that signoff judges.
 The headroom and swing benches share one circuit. Each gate is driven and
 loaded as it would be in a row, and all tails take VB from one cml_bias, so
 that the levels, edges and bias are the library's own at each corner and
-supply.
+supply. The headroom bench adds cml_obuf, driven like a gate and loaded as
+an instrument loads it.
 
 ====================  ======================================================
 Part                  Value
 ====================  ======================================================
-Gates under test      cml_buf_x1, cml_and2, cml_aoi21
+Gates under test      cml_buf_x1, cml_and2, cml_aoi21, and in the headroom
+                      bench cml_obuf
 Input drive           each input pair through its own cml_buf_x1, which an
                       ideal 300 mV source with 10 ps ramps drives
-Output load           each output pair into one cml_buf_x1
+Output load           each output pair into one cml_buf_x1; each output of
+                      cml_obuf into a grounded 50 Ω behind an ideal DC
+                      block (``doc/obuf.rst``, section 4)
 Bias                  one cml_bias feeds VB of every cell, its own devices
                       under test too
 Vectors               every input vector in Gray order and back to the
@@ -47,7 +52,7 @@ suffix ``_r`` (``xaoi21_r.qa1``).
 2. Headroom
 ===========
 
-For every npn13G2 of the four cells the deck records the largest VCE, the
+For every npn13G2 of the five cells the deck records the largest VCE, the
 largest forward VBC and the largest VCE·IC over the run, each device by its
 schematic name. The junction temperature is the ambient plus that power
 times the model's rth, 3.26e3·(4/Nx)^0.9 K/W. The figures are the worst of
@@ -82,14 +87,28 @@ level at or under a low level fails the run, because the gate's logic is
 then wrong. The figures are the least and the most over every output of the
 three gates.
 
-4. Bias
+4. Output buffer
+================
+
+The obuf bench (``benches/obuf.sp``) runs cml_obuf alone on its own supply,
+driven and loaded as in the headroom bench, through the four vectors of a
+one-input cell at each corner. It prints the swing into the outside 50 Ω of
+each output (the level 5 ps before the end of the second high vector less
+that before the end of the second low one), the tail current and the power
+from the buffer's supply, each the mean over the last three vectors, and
+the drop of the DC block's level under VCC. No row judges them, since the
+specification's obuf_swing row belongs to the ring bench, so ``signoff run``
+leaves the bench out and ``signoff sim signoff/cml.toml obuf`` runs it.
+``doc/obuf.rst`` lists its figures.
+
+5. Bias
 =======
 
 A cml_buf_x1 replica with its input held high takes VB from cml_bias. The
 bench prints V_RT (the replica's tail emitter), VB and the replica's tail
 current at the operating point.
 
-5. Checks of the benches
+6. Checks of the benches
 ========================
 
 Each figure is compared once with a hand calculation in
@@ -99,9 +118,13 @@ the junction rise of that tail to the model's own thermal node within 3%,
 the swing of cml_buf_x1 to the bias bench's tail current times 200 Ω
 within 4%, and V_RT to VB − VBE within 15 mV. The VBE values behind the
 follower and bias sizes (0.88 V at 1.0 mA, 0.90 V at 1.5 mA) are simulated
-again in ``tests/test_gates.py``.
+again in ``tests/test_gates.py``. ``tests/test_obuf.py`` holds the obuf
+bench's swing on each output to the tail current times 25 Ω within 3%, the
+block's drop to half the tail current times 50 Ω within 3% (and both blocks
+to one level), and the power to VCC times the tail, follower and string
+currents within 8%, on the schematic at typ.
 
-6. Results
+7. Results
 ==========
 
 The figures below are those of ``signoff run signoff/cml.toml`` on the
@@ -117,6 +140,10 @@ cml_and2       1.244 V, qfb, fast 0 °C 4.029 V     0.343 V, qc1, fast 100 °C 4
 cml_aoi21      1.264 V, qa2n, fast 0 °C 4.029 V    0.396 V, qc1, fast 100 °C 4.029 V   121.3 °C, qt, fast 100 °C 4.029 V
 cml_bias       1.174 V, qo, fast 100 °C 4.029 V    0.182 V, qo, slow 0 °C 3.871 V      121.8 °C, qo, fast 100 °C 4.029 V
 =============  ==================================  ==================================  ===================================
+
+cml_obuf came later, and its figures are those of ``doc/obuf.rst``
+(section 5), from its own landing. Its tail sets the largest VCE of the
+library, 1.340 V at the fast models, 100 °C and 4.029 V.
 
 The limits are 1.40 V, 0.40 V and 125 °C. The forward VBC of cml_aoi21's
 qc1 is the narrowest margin. It is the depth of Y under VCC, which reaches

@@ -6,13 +6,13 @@
 Characterisation
 ==================
 
-``buildcml char`` characterises cml_buf_x1, cml_and2 and cml_aoi21 in
-ngspice on the netlists that ``signoff extract`` writes, the ones with wiring
-R and C that signoff itself simulates, and writes one Liberty file per corner
-to ``lib/``. ``buildcml verilog`` then writes the Verilog models of
-``verilog/`` with delays read from the typical Liberty. Both are committed,
-and signoff's ``[[rebuilt]]`` entries hold them equal to the ones that CI
-builds. signoff's logic, liberty and arcs checks judge them against fresh
+``buildcml char`` characterises cml_buf_x1, cml_and2, cml_aoi21 and
+cml_obuf in ngspice on the netlists that ``signoff extract`` writes, the
+ones with wiring R and C that signoff itself simulates, and writes one
+Liberty file per corner to ``lib/``. ``buildcml verilog`` then writes the
+Verilog models of ``verilog/`` with delays read from the typical Liberty.
+Both are committed, and signoff's ``[[rebuilt]]`` entries hold them equal
+to the ones that CI builds. signoff's logic, liberty and arcs checks judge them against fresh
 ngspice runs at every corner.
 
 1. Corners and levels
@@ -20,14 +20,14 @@ ngspice runs at every corner.
 
 The three corners are those of the specification.
 
-======  ===================  =======  ===========  ===========  ===========
-Corner  Models (hbt, res,    VCC      Ambient      File         Pseudo-
-        cap)                                                    ground
-======  ===================  =======  ===========  ===========  ===========
-typ     typ                  3.950 V  27 °C        cml_typ.lib  VCC − 0.289
-slow    wcs                  3.871 V  100 °C       cml_slow.lib VCC − 0.282
-fast    bcs                  4.029 V  0 °C         cml_fast.lib VCC − 0.306
-======  ===================  =======  ===========  ===========  ===========
+======  ===================  =======  ===========  ============  ===========
+Corner  Models (hbt, res,    VCC      Ambient      File          Pseudo-
+        cap)                                                     ground
+======  ===================  =======  ===========  ============  ===========
+typ     typ                  3.950 V  27 °C        cml_typ.lib   VCC − 0.289
+slow    wcs                  3.871 V  100 °C       cml_slow.lib  VCC − 0.282
+fast    bcs                  4.029 V  0 °C         cml_fast.lib  VCC − 0.306
+======  ===================  =======  ===========  ============  ===========
 
 A CML signal never reaches VEE, so each gate's pins take VCC as their
 related power pin and a pseudo-ground as their related ground pin. The
@@ -37,7 +37,15 @@ operating points with the inputs driven 300 mV apart. Liberty states it as a
 voltage_map entry ``VL_<cell>`` and a pg_pin ``VL`` of type internal_ground,
 so that the 50% thresholds of the library sit at the middle of each gate's
 own swing. The pseudo-grounds above are those of cml_buf_x1, and the other
-two gates lie within 6 mV of it. VB is a pg_pin of type internal_power,
+two gates lie within 6 mV of it.
+
+cml_obuf swings 0.40 V into its on-chip loads when nothing outside is
+connected, so its own pseudo-ground lies about 0.405 V under VCC at typ. Its
+inputs come from a gate, so they take a second pg_pin ``VLI`` of type
+internal_ground, with a voltage_map entry ``VLI_cml_obuf`` equal to the
+pseudo-ground of cml_buf_x1 at that corner. ``buildcml char`` drives the
+inputs of cml_obuf between that level and VCC, reads their 50% points and
+pin capacitance on that swing, and reads its outputs on its own. VB is a pg_pin of type internal_power,
 since the LEF treats it as a rail, and its voltage_map entry is the VB that
 cml_bias sets at that corner.
 
@@ -48,12 +56,12 @@ Each arc has a 4 by 4 table of input transition and load. The transition
 is the 20% to 80% time of a straight ramp, and the load is a capacitor from
 each output of the pair to VEE.
 
-==================  =====================================================
-Index               Values
-==================  =====================================================
-Input transition    2, 5, 10, 20 ps
-Load on each output 2, 8, 20, 50 fF (one cml_buf_x1 input is about 9.5 fF)
-==================  =====================================================
+===================  =====================================================
+Index                Values
+===================  =====================================================
+Input transition     2, 5, 10, 20 ps
+Load on each output  2, 8, 20, 50 fF (one cml_buf_x1 input is about 9.5 fF)
+===================  =====================================================
 
 Every input pair is switched with the other inputs held in each state in
 which it moves the output (one state for each input of cml_buf_x1 and
@@ -179,3 +187,18 @@ at 82 ps and the charge taken over the whole 2.2 ns, they gave 7.93 fF. With
 the drive of the tables, a 10 ps edge and the charge taken over the 180 ps
 from the start of the edge, as the tables take it, they gave 10.59 fF. The static power agrees within 0.3% at typ
 (5.554 mW for cml_buf_x1, 13.45 mW for cml_and2, 25.29 mW for cml_aoi21).
+
+cml_obuf came later. In the run of ``signoff run signoff/cml.toml`` in the
+working copy of its landing, the arcs check passed all 822 items of the four
+cells. The 48 delays and transitions of cml_obuf at the three corners agree
+as in the table below, its pin capacitance within 5% (4.07 against 4.01 fF
+on A at typ) and its static power within 0.2% (49.6 mW at typ).
+
+=====================  =======  ===============  ===============================
+Figure                 Items    Median error     Largest error
+=====================  =======  ===============  ===============================
+Delay                  24       0.040 ps         −0.110 ps (−0.8%), A to Y_N
+                                                 fall, slow
+Transition             24       0.048 ps         −0.157 ps (−4.7%), A to Y_N
+                                                 fall, fast
+=====================  =======  ===============  ===============================

@@ -44,6 +44,7 @@ of the core are listed in `signoff/pending` until they are drawn.
 | cml_aoi21   | Y = !(A1·A2 + B)              | 52.32 × 18.90       | 988.9      | 16 npn13G2, 11 rppd, 6 rsil, 3 cap_cmim |
 | cml_bias    | drives VB                     | 20.16 × 18.90       | 381.0      | 4 npn13G2, 5 rppd |
 | cml_tap     | ptap1 tie to VEE, strap landing | 8.64 × 18.90      | 163.3      | none    |
+| cml_obuf    | Y = A, 50 Ω output buffer     | 85.44 × 18.90       | 1614.8     | 13 npn13G2, 11 rppd, 1 cap_cmim |
 
 The gates take level-1 inputs (A of cml_and2, B of cml_aoi21) straight on a
 degenerated pair, and the other inputs through in-cell emitter followers at
@@ -53,6 +54,11 @@ three VBE drops between VCC and its tail, and cml_and2 and cml_aoi21 add an
 0.25 V above VEE, and one is placed for every 20 x1 gates of a row. The
 headroom, swing and bias benches are described in `doc/benches.rst`.
 
+cml_obuf drives a 50 Ω instrument off chip with 8 mA into on-chip 50 Ω
+loads, about 200 mV into the instrument. The instrument must be connected
+behind a DC block or through a bias tee to VCC, never as a 50 Ω straight to
+ground. Its datasheet is `doc/obuf.rst`.
+
 Pins follow the kit's names with an _N partner for each pair, as in the table
 below.
 
@@ -60,7 +66,7 @@ below.
 |-----------|-----------|---------|--------------------------------------|
 | A, A_N    | input     | Metal2  | CML level, VCC to VCC − 0.3 V; left edge track, A at y = 14.50 µm, A_N at 5.81 µm |
 | B, A1, A2 and partners | input | Metal2 | CML level, same rows; the level-1 input takes the edge track (A of cml_and2, B of cml_aoi21) and the others the next tracks inward (x = 1.20 and 1.68 µm) |
-| Y, Y_N    | output    | Metal2  | Y follows A; right edge track, Y at y = 14.50 µm, Y_N at 5.81 µm |
+| Y, Y_N    | output    | Metal2  | Y follows A; right edge track, Y at y = 14.50 µm, Y_N at 5.81 µm; in cml_obuf both at y = 14.50 µm inside the cell, over their loads |
 | VB        | supply    | Metal3  | bias rail, 1.26 µm at y = 3.41 µm    |
 | VCC       | supply    | Metal1, TopMetal1 | top rail                   |
 | VEE       | supply    | Metal1, TopMetal1 | bottom rail, substrate     |
@@ -84,12 +90,14 @@ described in `doc/stage_bench.rst`.
 
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
 `doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the Liberty and
-Verilog views in `doc/characterisation.rst` and the design review in
-`doc/design_review.rst`.
+Verilog views in `doc/characterisation.rst`, the output buffer in
+`doc/obuf.rst` and the design review in `doc/design_review.rst`.
 
 Blocks use the gates through the views below. Each gate pin takes VCC as its
 related power pin and a pseudo-ground at the gate's own low level as its
 related ground pin, so the Liberty thresholds sit at the middle of the swing.
+The inputs of cml_obuf take the pseudo-ground of cml_buf_x1, which drives
+them.
 
 | View                 | Files                          | Made by                               |
 |----------------------|--------------------------------|---------------------------------------|
@@ -130,7 +138,7 @@ The `buildcml` command holds the steps.
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
 | `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic; a gate runs each input in turn, and `--pex klayout-pex` compares a klayout-pex extraction |
-| `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp` and `tap.sp` from the schematic netlists |
+| `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp`, `tap.sp` and `obuf.sp` from the schematic netlists |
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
 | `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
 | `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
