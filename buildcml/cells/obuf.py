@@ -21,7 +21,9 @@ from buildcml.cells.stage import (RPPD, V_RT, VBE_FOLLOWER, VCC_NOMINAL, StagePa
 
 PORTS = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
 
-# emitter current densities, A per emitter
+# Emitter current densities, A per emitter. The tail runs at about half the
+# x1 density, because its thermal resistance falls with Nx and it carries
+# the most power of any device at the fast models, 100 C and 4.029 V.
 X1_DENSITY   = 1.5e-3
 TAIL_DENSITY = 0.8e-3
 MAX_NX       = 10
