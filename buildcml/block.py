@@ -35,7 +35,7 @@ def rail_centres(placed, net, x1=None, x2=None):
         if x1 is not None and not (item.x <= x1 + 1e-6 and x2 <= item.x + item.width + 1e-6):
             continue
         bottom, top = item.y, item.y + frame.CELL_HEIGHT
-        low_net, high_net = ("VEE", "VCC") if item.row == 0 else ("VCC", "VEE")
+        low_net, high_net = item.rails()
         if net == low_net:
             centres.add(round(bottom, 3))
         if net == high_net:
@@ -54,7 +54,7 @@ def straps(placed, die_top):
     # VB: the landings of the two aligned taps, one over the other
     low, high = (slot(placed, name) for name in ring.RIGHT_ALIGNED)
     x = low.x + TAP_LANDING
-    landings = [item.y + frame.VB_CENTRE if item.row == 0 else item.y + frame.CELL_HEIGHT - frame.VB_CENTRE
+    landings = [item.y + frame.VB_CENTRE if item.upright else item.y + frame.CELL_HEIGHT - frame.VB_CENTRE
                 for item in (low, high)]
     half = frame.VB_WIDTH / 2
     found = [merge.Strap("VB", "Metal4", (x - frame.STRAP_VB_WIDTH / 2, min(landings) - half,
@@ -157,7 +157,7 @@ def build(name, lef_dir="build/lef", gds_dir="build/gds", netlist_dir="build/net
             [(part.name, part.cell, part.nets) for part in block.parts]:
         raise BuildError(f"{schematic} differs from the ring that buildcml/cells/ring.py describes")
 
-    rows = (ring.FIRST_ROW, ring.SECOND_ROW)
+    rows = ring.ROWS
     cells = sorted({item.cell for row in rows for item in row})
     macros = place.macros_for(cells, lef_dir)
     gds = [Path(gds_dir) / f"{cell}.gds" for cell in cells]

@@ -273,6 +273,7 @@ def block_comparison(request, bench, run, folder, point):
     extraction = tables.extract_all([point], netlists[layout.STAGE], Path(folder) / "estimate")[0]
     found["estimate_td_ps"] = gate_delay(tables.device_inputs(extraction)).total * 1e12
     found["estimate_over_ring"] = found["estimate_td_ps"] / (run.result.td_f0 * 1e12)
+    found.update(liberty_ring.joint_figures(run.result.delays))
     return found
 
 

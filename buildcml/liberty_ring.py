@@ -149,6 +149,23 @@ def pair_mismatch(extracted):
     return worst
 
 
+def joint_figures(delays, wired=ring.EXCHANGED):
+    """Stage delays split by the joint that each stage drives: abutted (median) or wired (each).
+
+    Around the loop the delays add up to half a period whatever each one
+    is, so the mean alone cannot show what the longer joints cost.
+    """
+    if len(delays) != ring.STAGES:
+        raise BuildError(f"{len(delays)} stage delays, expected {ring.STAGES}")
+    abutted = sorted(delay for stage, delay in enumerate(delays, start=1) if stage not in wired)
+    middle = len(abutted) // 2
+    median = abutted[middle] if len(abutted) % 2 else (abutted[middle - 1] + abutted[middle]) / 2
+    found = {"td_abutted_median_ps": median * 1e12}
+    for stage in wired:
+        found[f"td_stage{stage}_ps"] = delays[stage - 1] * 1e12
+    return found
+
+
 def block_figures(ring_delay, ring_netlist, cell_netlists, lib_path):
     """The Liberty stage delay of the ring's stages and its gap from the ring's own, as name = value."""
     library = liberty.read(lib_path)

@@ -11,9 +11,8 @@ from buildcml.errors import BuildError
 DBU = 1000
 SUPPLIES = ("VB", "VCC", "VEE")
 
-# DEF orientation of a cell in the lower row (y = 0) and in the row above
-# it, which is turned over so that the two share the VCC rail
-ORIENTATION = {(0, False): "N", (0, True): "FN", (1, False): "S", (1, True): "FS"}
+# DEF orientation of an upright or turned cell, mirrored in x or not
+ORIENTATION = {(True, False): "N", (True, True): "FN", (False, False): "S", (False, True): "FS"}
 
 
 @dataclass(frozen=True)
@@ -26,8 +25,12 @@ class Placement:
     orient: str
 
     @property
-    def row(self):
-        return 0 if self.orient in ("N", "FN") else 1
+    def upright(self):
+        return self.orient in ("N", "FN")
+
+    def rails(self):
+        """Net of the rail at the bottom edge and at the top edge."""
+        return ("VEE", "VCC") if self.upright else ("VCC", "VEE")
 
     def pin_point(self, local_x, local_y):
         """Where a point of the cell's own frame lands in the block."""
@@ -67,7 +70,8 @@ def macros_for(cells, lef_dir):
 def place_rows(rows, aligned, macros, bottom=0.0):
     """Abut each row's slots from left to right; the rows line up on the right edges of the aligned pair.
 
-    The lower row's VEE edge sits at y = bottom.
+    rows are given from the bottom up, and the lowest row's edge sits at
+    y = bottom. Two rows that meet share the rail between them.
     """
     if len(rows) != 2 or len(aligned) != 2:
         raise BuildError("a block here is two rows with one pair of slots aligned on their right edges")
@@ -80,6 +84,10 @@ def place_rows(rows, aligned, macros, bottom=0.0):
         ends.append(sum(macros[slot.cell].size[0] for slot in row[:names.index(name) + 1]))
     shift = [max(ends) - end for end in ends]
 
+    for lower, upper in zip(rows, rows[1:]):
+        if lower[0].upright == upper[0].upright:
+            raise BuildError("rows that meet must be turned against each other, so that they share one rail")
+
     placed = []
     seen = set()
     for number, row in enumerate(rows):
@@ -88,12 +96,12 @@ def place_rows(rows, aligned, macros, bottom=0.0):
             if slot.name in seen:
                 raise BuildError(f"slot {slot.name} is placed twice")
             seen.add(slot.name)
-            if slot.row != number:
-                raise BuildError(f"slot {slot.name} is listed in row {number} but belongs to row {slot.row}")
+            if slot.upright != row[0].upright:
+                raise BuildError(f"slot {slot.name} is turned otherwise than its row")
             width = macros[slot.cell].size[0]
             sites(width)
             placed.append(Placement(slot.name, slot.cell, round(x, 3), round(bottom + number * frame.CELL_HEIGHT, 3), width,
-                                    ORIENTATION[number, slot.mirror]))
+                                    ORIENTATION[slot.upright, slot.mirror]))
             x += width
     return placed
 
@@ -130,7 +138,6 @@ def write_def(block, placed, macros, cell_ports, path, blockages=(), margin=0.0)
     cell_ports gives each cell's ports in the order of a part's nets.
     """
     (left, bottom), (right, top) = outline(placed, margin)
-    first = min(item.y for item in placed)
     parts = {part.name: part for part in block.parts}
     lines = [
         "VERSION 5.8 ;",
@@ -142,8 +149,9 @@ def write_def(block, placed, macros, cell_ports, path, blockages=(), margin=0.0)
     ]
 
     row_sites = sites(right - left)
-    for number, orient in ((0, "N"), (1, "FS")):
-        lines.append(f"ROW ROW_{number} {frame.SITE_NAME} {dbu(left)} {dbu(first + number * frame.CELL_HEIGHT)} {orient} "
+    rows = sorted({(item.y, item.upright) for item in placed})
+    for number, (y, upright) in enumerate(rows):
+        lines.append(f"ROW ROW_{number} {frame.SITE_NAME} {dbu(left)} {dbu(y)} {'N' if upright else 'FS'} "
                      f"DO {row_sites} BY 1 STEP {dbu(frame.SITE_WIDTH)} 0 ;")
 
     lines.append(f"COMPONENTS {len(placed)} ;")

@@ -21,8 +21,9 @@ below was shown with its own failing case, and the plan was fixed afterwards.
 2. Findings
 -----------
 
-cml_buf_x1, cml_and2, cml_aoi21, cml_bias and cml_tap are drawn, and the
-headroom, swing and bias benches run on their extracted netlists. The covers
+cml_buf_x1, cml_and2, cml_aoi21, cml_bias, cml_tap and cml_obuf are drawn,
+cml_ring17 is placed and routed from them, and the headroom, swing, bias,
+obuf and ring benches run on their extracted netlists. The covers
 that are still open stand in the pending list under the key given in the
 last column. The specification rows are judged by ``signoff run``, and the
 benches are the project's own. Section numbers in the fix column refer to *buildcml
@@ -57,8 +58,8 @@ The findings, their fixes and the check that covers each are the following.
      - The pair is placed at level 3 under common-base devices at levels 1
        and 2. The second follower takes its collector current from a diode
        node one VBE below VCC (section 2.4).
-     - vce_max row on cml_obuf (pending: ``cml:spec:vce_max``,
-       ``buildcml:cell:cml_obuf``)
+     - vce_max row on cml_obuf (headroom bench; 1.340 V at most, qt,
+       extracted)
    * - DR-3
      - The follower of cml_bias sits at VB (about 1.15 V) with its collector
        on VCC and holds 2.6 to 3.0 V. A tail-current sweep through the bias
@@ -67,8 +68,8 @@ The findings, their fixes and the check that covers each are the following.
      - The collectors of the follower and the reference are fed through two
        diode drops (section 2.2). cml_ring17 brings VB out to a pin, and the
        sweep drives that pin from a source (section 9).
-     - vce_max row on cml_bias (headroom bench) and the mode sweep on
-       cml_ring17 (pending: ``buildcml:cell:cml_ring17``)
+     - vce_max row on cml_bias (headroom bench) and the mode sweep bench,
+       which drives the VB pin of the extracted cml_ring17 from a source
    * - DR-4
      - The headroom table used the wrong formula. Only one RE lies in the
        collector path of a three-level tail, and followers at 0.3 to 0.5 mA
@@ -95,14 +96,15 @@ The findings, their fixes and the check that covers each are the following.
      - high
      - The ring is closed through one sg13g2_inv_1, and the and2 stage delay
        is taken as (T/2 − T_inv)/17 (section 9).
-     - CMOS context ring bench (pending: ``buildcml:bench:cmos_context``)
+     - CMOS context ring bench (``cmos``), which closes the and2 ring
+       through one inverter
    * - DR-7
      - At the default 1.5 mA, cml_obuf gives 37.5 mV into the 25 Ω formed by
        its own load and the outside 50 Ω, against the 150 mV row.
      - medium
      - cml_obuf runs 8 mA with Nx = 6, which gives 200 mV (section 2.4).
-     - obuf_swing row (pending: ``cml:spec:obuf_swing``,
-       ``buildcml:cell:cml_obuf``)
+     - obuf_swing row on the ring bench and the cell's own swing rows on the
+       obuf bench
    * - DR-8
      - VB is not joined between rows. Flipped rows never bring their VB
        rails together and the detailed router leaves special nets alone.
@@ -110,8 +112,8 @@ The findings, their fixes and the check that covers each are the following.
      - medium
      - Metal4 straps over the cml_tap columns join the VB rails of all rows,
        and VB is a secondary net of the PDN (sections 4, 9 and 10).
-     - ring_oscillates row on the two-row cml_ring17 (pending:
-       ``cml:spec:ring_oscillates``, ``buildcml:cell:cml_ring17``)
+     - ring_oscillates row on the two-row cml_ring17, whose VB rails a
+       Metal4 strap joins, and its LVS
    * - DR-9
      - A rail of 1.26 µm on Metal1 and Metal3 carries about 2.9 mA within
        the kit's current density, against 12 mA at a tap of cml_ring17. Its
@@ -135,10 +137,9 @@ The findings, their fixes and the check that covers each are the following.
        and delays are measured at the single-ended 50% points that signoff
        re-simulates. The FO1 delay of cml_buf_x1 must also lie within 10% of
        the stage delay of the ring (section 7).
-     - arcs check in signoff (pending: ``cml:arcs``) and the project's
-       comparison of the FO1 delay with the ring, whose stage delay is held
-       by the ring_methods_agree row (pending:
-       ``cml:spec:ring_methods_agree``, ``buildcml:cell:cml_ring17``)
+     - arcs check in signoff and the project's liberty_ring row, which
+       compares the Liberty delay of every stage of cml_ring17 at its pin and
+       route capacitance with the ring's stage delay
    * - DR-11
      - The CI budget was an estimate. With measured step times (2.8 s per
        stick compile, 18 s of DRC per cell and 4.5 s per simulated ns of the
@@ -231,9 +232,12 @@ which is not drawn, and was not simulated.
        a DC block (a series capacitor), and the instrument then sees the AC
        swing. The datasheet states this. The obuf_swing and headroom benches
        load cml_obuf with a grounded 50 Ω behind a DC block.
-     - Not built yet, because cml_obuf is not drawn. The rule is part of the
-       description of cml_obuf, and the case stands in the pending list as
-       ``buildcml:case:obuf_grounded_load``.
+     - Built. The cml_obuf datasheet states the rule, and the headroom, obuf
+       and ring benches load each output with a grounded 50 Ω behind an
+       ideal DC block held at the output's balanced operating point. A
+       schematic run with a grounded 50 Ω straight on the pad (typ) gave
+       outputs at 1.97 and 1.83 V, 89.5 mA from VCC and a level-1 forward
+       VBC of 0.78 and 0.92 V.
    * - Case 2, output level of cml_ls
      - Every gate input takes the CML level (VCC to VCC − 0.30 V), because
        the level-2 and level-3 followers are inside the cells. The output of
@@ -436,7 +440,7 @@ models. All four were fixed in the plan before the buffer was redrawn.
        conditions moved with the supply and no limit changed.
      - ``buildcml sim cml_buf_x1 --pex none --corner slow --temp 0
        --vcc 3.871`` prints the tail VBC peak over the FO1 run (section 8),
-       and the vbc_max row judges every cell (pending: ``cml:spec:vbc_max``)
+       and the vbc_max row judges every cell (headroom bench)
    * - DR2-2
      - Behind a DC block the on-chip 50 Ω of cml_obuf carries the whole
        8 mA, so the low output sits 0.40 V below VCC, where the base of the
@@ -448,8 +452,8 @@ models. All four were fixed in the plan before the buffer was redrawn.
      - The level-1 common-base bases sit about 0.2 V below VCC, and the
        bench's DC block is a source set to the operating-point voltage with
        the inputs balanced.
-     - headroom and obuf_swing benches on cml_obuf (pending:
-       ``buildcml:cell:cml_obuf``, ``buildcml:case:obuf_grounded_load``)
+     - vbc_max row on cml_obuf (headroom bench; 0.289 V at most on the
+       extracted netlist, qc2) and the obuf_swing row on the ring bench
    * - DR2-3
      - The first capacitance budget (2.0 fF on an output and 1.5 fF on an
        input) gives 2.747 ps in the schematic ring, a ratio of 1.24 against
@@ -682,3 +686,99 @@ single solution and whose 1 ns supply ramp settles, with a VB output
 impedance of 39 Ω that peaks at 68 Ω near 28 GHz and does not ring on a
 50 mV supply step. Not checked by the reviewer: typ models in the step runs,
 a slow supply ramp, and any layout parasitics.
+
+------------------------------------------------------------
+11. Review of the output buffer and the ring's floor plan
+------------------------------------------------------------
+
+cml_obuf, as drawn, departs from *buildcml architecture*, section 2.4, in
+four ways. The level-2 common-base bases hang one diode under a node 0.10 V
+below VCC instead of one diode under the level-1 bases, a 100 fF cap_cmim
+holds them to VCC, the tail is Nx = 10 (0.8 mA an emitter) instead of
+Nx = 6, and the output pins sit inside the cell over their load plates. The
+floor plan of cml_ring17 (section 9) was fixed at the same time: two rows,
+three exchanged joints, one long joint across two taps, and the supply and
+VB straps. These changes were made while the cells were drawn. One reviewer
+who had no part in them read the requirements and the changed plan
+afterwards, built cml_obuf from its device table with the kit's models, and
+ran a 17-stage stand-in ring with the plan's joints. The faults and what was
+done are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR-1
+     - The row that holds the ring's two stage delays within 10% cannot
+       fail in the normal mode. An edge goes round the loop in half a
+       period, so the mean of the measured stage delays equals
+       1/(2·17·f0) whatever each stage takes. In the reviewer's ring the two
+       agreed to the last digit at every corner, while the stage that drives
+       cml_obuf and the 17-to-1 crossing took 3.08 ps and the abutted stages
+       a median of 2.19 ps, so the reported mean lay 5 to 7% over an
+       abutted stage.
+     - medium
+     - The ring bench reports the median delay of the stages that drive an
+       abutted joint and the delay of each stage that drives a wired joint
+       (9, 13 and 17) apart. The Liberty comparison is made stage by stage,
+       each at its own pin and route capacitance, so that it compares like
+       with like. The specification's row is kept as it is; it tells a
+       higher mode (a gap of 200%) from the normal one.
+     - figures td_abutted_median_ps and td_stage9_ps to td_stage17_ps of
+       the ring bench, the liberty_ring row, and
+       ``tests/test_liberty_ring.py`` (the split in both orders)
+   * - OR-2
+     - cml_obuf's tail VBE lies about 38 mV under that of the x1 tail that
+       VB is set for (36.5, 37.9 and 42.0 mV at 0, 27 and 100 °C), not
+       16 mV, because the Nx = 1 reference also drops its emitter
+       resistance. rt was sized for 16 mV, so the schematic's tail runs
+       over 8 mA.
+     - low
+     - rt is kept. The extracted rt carries 2.7 Ω more at its head, which
+       brings the tail to 7.74 mA at typ (8.15 mA in the schematic), and the
+       swing into the outside 50 Ω is 188 mV at the slow corner. The cml_obuf
+       datasheet and the generator's comment state the offset as measured.
+     - the obuf bench (tail_ma) and the cell's swing rows
+       obuf_cell_swing_y and obuf_cell_swing_y_n (at least 150 mV)
+   * - OR-3
+     - With the DC-block sources at their final level from the first
+       instant while VCC ramps from 0, each output is pulled down through
+       its 50 Ω and qc1n reaches a VCE of 1.87 V at 86 ps.
+     - low
+     - No change. The ring bench ramps each DC-block source with the
+       supplies over the same 100 ps, and the obuf and headroom benches
+       start from an operating point with steady supplies, so the case of
+       the review does not arise in them.
+     - ``tests/test_ring.py`` (the block source is a ramp from 0)
+   * - OR-4
+     - The long joint is about 26 µm a leg, not 19 µm: 17.28 µm across the
+       taps and 8.69 µm between the pin rows, because it is exchanged.
+     - low
+     - The cml_ring17 document gives the leg as drawn, and the bench
+       measures the stage that drives it.
+     - td_stage13_ps of the ring bench and ring_pair_mismatch
+
+After the review the rows of cml_ring17 were turned over so that they share
+the VEE rail rather than VCC, because the cell frame joins VB only between
+rows that share VEE (FR-3). The row crossings grew from 17.49 to 20.31 µm a
+leg, the VB strap shrank to 6.82 µm between the rails, and the reviewer's
+cases above do not depend on which rail the rows share.
+
+The reviewer also found sound: cml_obuf's headroom over 48 operating points
+(3 model corners, 0 and 100 °C, 3.871 and 4.029 V, both ends of the bias
+range, outputs open or loaded), with at most 1.354 V of VCE (qt), 0.266 V of
+forward VBC (qc1, outputs open) and 118.5 °C (qt), and the same maxima in
+transients at 5 GHz; at least 0.197 V into the outside 50 Ω at the weakest
+corner; an overshoot of about 24 mV that settles within 20 ps; start-up of a
+symmetric schematic ring from a supply ramp; the floor plan's widths,
+polarity and pin grid; the resistor and capacitor values against the kit's
+models within 1%; and, by hand, a VEE drop of about 6.4 mV at stage 17 and
+a VCC drop of about 3 mV. Not checked by the reviewer: the drawn cml_bias
+and cml_buf_x1 (stand-ins built from section 2 were used), any layout or
+extraction, heat shared between devices, pad loading, mismatch, and the
+ring at fanout 2.

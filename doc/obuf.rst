@@ -57,11 +57,17 @@ the fast models, 0 °C and 4.029 V, that pulled vc2 down by 0.16 V for a few
 picoseconds and took the pair to 0.40 V of VBC, so cb holds vc2 to VCC. The
 tail runs at 0.8 mA an emitter, because its thermal resistance falls with
 Nx and it carries the most power of any device at the fast models, 100 °C
-and 4.029 V. Its VBE lies 16 mV
-under that of the x1 tail that cml_bias is set for, so rt is sized for
-V_RT plus 16 mV. The second followers and the diode that feeds them carry
-more emitters than their DC current needs, because they charge the pair's
-bases on every edge and their peak VCE·IC sets their junction temperature.
+and 4.029 V. At that density its VBE lies under that of the x1 tail that
+cml_bias is set for, and rt is sized for V_RT plus the ideal-diode part of
+that difference, 16 mV. The whole difference is 36.5, 37.9 and 42.0 mV at
+0, 27 and 100 °C (operating points of diode-connected devices at the typ
+models, Nx = 1 at 1.5 mA against Nx = 10 at 8 mA), because the Nx = 1
+reference also drops its emitter resistance. The tail therefore runs over
+8 mA in the schematic (8.15 mA at typ), and the 2.7 Ω that the extraction
+finds at the head of rt brings it to 7.74 mA. The second followers and the
+diode that feeds them carry more emitters than their DC current needs,
+because they charge the pair's bases on every edge and their peak VCE·IC
+sets their junction temperature.
 
 2. Levels
 =========

@@ -88,7 +88,7 @@ MACROS = {ring.STAGE: macro(ring.STAGE, 38), ring.OUTPUT: macro(ring.OUTPUT, 90)
 
 
 def placed_ring():
-    return {item.name: item for item in place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ring.RIGHT_ALIGNED,
+    return {item.name: item for item in place.place_rows(ring.ROWS, ring.RIGHT_ALIGNED,
                                                          MACROS, bottom=1.2)}
 
 
@@ -98,12 +98,13 @@ def test_crossings_stand_over_their_partners():
     assert found["tap4"].x == pytest.approx(found["tap1"].x)
     assert found["s17"].x - found["s1"].x == pytest.approx(0.96)
     assert found["s1"].x == pytest.approx(90 * frame.SITE_WIDTH)
-    assert (found["s9"].y, found["s10"].y) == (1.2, pytest.approx(20.1))
+    assert (found["s10"].y, found["s9"].y) == (1.2, pytest.approx(20.1))
 
 
 def test_orientations():
     found = placed_ring()
     assert (found["obuf"].orient, found["s1"].orient, found["s17"].orient, found["tap4"].orient) == ("FN", "N", "S", "S")
+    assert found["s1"].rails() == ("VEE", "VCC") and found["s17"].rails() == ("VCC", "VEE")
 
 
 @pytest.mark.parametrize("orient, expected", [
@@ -118,25 +119,31 @@ def test_pin_point(orient, expected):
 
 
 def test_rows_refuse_a_slot_twice():
-    first = (*ring.FIRST_ROW, ring.FIRST_ROW[1])
+    upper = (*ring.UPPER_ROW, ring.UPPER_ROW[1])
     with pytest.raises(BuildError, match="placed twice"):
-        place.place_rows((first, ring.SECOND_ROW), ring.RIGHT_ALIGNED, MACROS)
+        place.place_rows((ring.LOWER_ROW, upper), ring.RIGHT_ALIGNED, MACROS)
 
 
-def test_rows_refuse_a_slot_in_the_wrong_row():
-    with pytest.raises(BuildError, match="belongs to row 1"):
-        place.place_rows((ring.SECOND_ROW, ring.FIRST_ROW), ("tap4", "tap1"), MACROS)
+def test_rows_refuse_a_slot_turned_otherwise():
+    upper = (*ring.UPPER_ROW[:3], ring.Slot("odd", ring.STAGE, False, False), *ring.UPPER_ROW[3:])
+    with pytest.raises(BuildError, match="odd is turned otherwise than its row"):
+        place.place_rows((ring.LOWER_ROW, upper), ring.RIGHT_ALIGNED, MACROS)
+
+
+def test_rows_refuse_two_upright_rows_that_meet():
+    with pytest.raises(BuildError, match="share one rail"):
+        place.place_rows((ring.UPPER_ROW, ring.UPPER_ROW), ("tap1", "tap1"), MACROS)
 
 
 def test_rows_refuse_a_missing_aligned_slot():
     with pytest.raises(BuildError, match="aligned slot tap9"):
-        place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ("tap9", "tap4"), MACROS)
+        place.place_rows(ring.ROWS, ("tap9", "tap1"), MACROS)
 
 
 def test_width_off_the_site_grid_fails():
     odd = dict(MACROS, cml_tap=lef.Macro("cml_tap", (8.65, frame.CELL_HEIGHT), {}))
     with pytest.raises(BuildError, match="no whole number of sites"):
-        place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ring.RIGHT_ALIGNED, odd)
+        place.place_rows(ring.ROWS, ring.RIGHT_ALIGNED, odd)
 
 
 def test_missing_lef_fails(tmp_path):
@@ -145,12 +152,13 @@ def test_missing_lef_fails(tmp_path):
 
 
 def test_def_holds_every_part_and_net(tmp_path):
-    found = place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ring.RIGHT_ALIGNED, MACROS, bottom=1.2)
+    found = place.place_rows(ring.ROWS, ring.RIGHT_ALIGNED, MACROS, bottom=1.2)
     path = tmp_path / "ring.def"
     nets = place.write_def(ring.ring_block(), found, MACROS, ring.CELL_PORTS, path, [("Metal4", (1, 2, 3, 4))], margin=1.2)
     text = path.read_text()
     assert "COMPONENTS 22 ;" in text
-    assert "- obuf cml_obuf + FIXED ( 0 1200 ) FN ;" in text
+    assert "- obuf cml_obuf + FIXED ( 0 20100 ) FN ;" in text
+    assert "ROW ROW_0 CMLSite 0 1200 FS" in text and "ROW ROW_1 CMLSite 0 20100 N" in text
     assert "DIEAREA ( 0 0 ) ( 216000 40200 ) ;" in text
     assert "- LAYER Metal4 RECT ( 1000 2000 ) ( 3000 4000 ) ;" in text
     assert len(nets) == 2 * ring.STAGES
@@ -159,7 +167,7 @@ def test_def_holds_every_part_and_net(tmp_path):
 
 
 def test_def_refuses_an_unplaced_part(tmp_path):
-    found = place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ring.RIGHT_ALIGNED, MACROS)
+    found = place.place_rows(ring.ROWS, ring.RIGHT_ALIGNED, MACROS)
     with pytest.raises(BuildError, match="have no place"):
         place.write_def(ring.ring_block(), [item for item in found if item.name != "s5"], MACROS, ring.CELL_PORTS,
                         tmp_path / "x.def")
@@ -169,7 +177,7 @@ def test_def_refuses_a_pin_the_lef_lacks(tmp_path):
     pins = dict(MACROS[ring.STAGE].pins)
     pins["Z"] = pins.pop("A")
     odd = dict(MACROS, cml_buf_x1=lef.Macro(ring.STAGE, MACROS[ring.STAGE].size, pins))
-    found = place.place_rows((ring.FIRST_ROW, ring.SECOND_ROW), ring.RIGHT_ALIGNED, odd)
+    found = place.place_rows(ring.ROWS, ring.RIGHT_ALIGNED, odd)
     with pytest.raises(BuildError, match="no LEF pin A"):
         place.write_def(ring.ring_block(), found, odd, ring.CELL_PORTS, tmp_path / "x.def")
 
@@ -180,8 +188,8 @@ def test_def_refuses_a_pin_the_lef_lacks(tmp_path):
 
 def test_rail_centres():
     found = list(placed_ring().values())
-    assert block.rail_centres(found, "VEE") == [1.2, 39.0]
-    assert block.rail_centres(found, "VCC") == [20.1]
+    assert block.rail_centres(found, "VCC") == [1.2, 39.0]
+    assert block.rail_centres(found, "VEE") == [20.1]
 
 
 def test_straps_over_the_tap_columns():
@@ -190,21 +198,21 @@ def test_straps_over_the_tap_columns():
     tap = placed_ring()["tap1"]
     vb = straps["VB", round(tap.x + 4.32 - 0.5, 3)]
     assert vb.layer == "Metal4"
-    assert vb.box[1] == pytest.approx(1.2 + 3.41 - 0.63)
-    assert vb.box[3] == pytest.approx(39.0 - 3.41 + 0.63)
-    vee = straps["VEE", round(tap.x + 4.32 - 3.0, 3)]
-    assert vee.cuts == (("TopVia2", 1.2), ("TopVia2", 39.0))
-    assert sum(1 for strap in straps.values() if strap.net == "VCC") == 3
+    assert vb.box[1] == pytest.approx(20.1 - 3.41 - 0.63)
+    assert vb.box[3] == pytest.approx(20.1 + 3.41 + 0.63)
+    vcc = straps["VCC", round(tap.x + 4.32 - 3.0, 3)]
+    assert vcc.cuts == (("TopVia2", 1.2), ("TopVia2", 39.0))
+    assert sum(1 for strap in straps.values() if strap.net == "VEE") == 3
     obuf = placed_ring()["obuf"]
-    assert straps["VEE", round(obuf.x + obuf.width / 2 - 15.0, 3)].cuts == (("TopVia2", 1.2),)
-    assert straps["VCC", round(obuf.x + obuf.width / 2 + 9.0, 3)].cuts == (("TopVia2", 20.1),)
+    assert straps["VEE", round(obuf.x + obuf.width / 2 - 15.0, 3)].cuts == (("TopVia2", 20.1),)
+    assert straps["VCC", round(obuf.x + obuf.width / 2 + 9.0, 3)].cuts == (("TopVia2", 39.0),)
 
 
 def test_rails_under_a_strap_only():
     found = list(placed_ring().values())
     obuf = placed_ring()["obuf"]
-    assert block.rail_centres(found, "VEE", obuf.x + 1, obuf.x + 7) == [1.2]
-    assert block.rail_centres(found, "VEE", obuf.x + obuf.width - 1, obuf.x + obuf.width + 5) == []
+    assert block.rail_centres(found, "VCC", obuf.x + 1, obuf.x + 7) == [39.0]
+    assert block.rail_centres(found, "VCC", obuf.x + obuf.width - 1, obuf.x + obuf.width + 5) == []
 
 
 @pytest.mark.parametrize("width, count", [(6.0, 3), (4.9, 2), (2.8, 1)])
@@ -310,3 +318,83 @@ def test_block_lef_refuses_an_offset_outline(tmp_path):
 def test_block_lef_refuses_a_missing_pin(tmp_path):
     with pytest.raises(BuildError, match="no pin for Y_N"):
         lef.write_block(small_block(tmp_path), "blk", ["Y", "Y_N"], tmp_path / "blk.lef")
+
+
+# ---------------------------------------------------------------------------
+# Merge
+# ---------------------------------------------------------------------------
+
+MACRO_LEF = """VERSION 5.8 ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+SITE CMLSite
+  CLASS CORE ;
+  SIZE 0.48 BY 18.9 ;
+END CMLSite
+MACRO {name}
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN {name} 0 0 ;
+  SIZE 4.8 BY 18.9 ;
+  SITE CMLSite ;
+END {name}
+END LIBRARY
+"""
+
+PLACED_DEF = """VERSION 5.8 ;
+DESIGN blk ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 9600 18900 ) ;
+COMPONENTS 2 ;
+  - a ca + FIXED ( 0 0 ) N ;
+  - b cb + FIXED ( 4800 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+def cell_gds(path, name, box):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    sub = layout.create_cell("npn13G2")
+    sub.shapes(layout.layer(1, 0)).insert(box)
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+    layout.write(str(path))
+    return path
+
+
+def test_merge_keeps_same_named_subcells_apart(tmp_path):
+    lefs = []
+    for name in ("ca", "cb"):
+        lefs.append(tmp_path / f"{name}.lef")
+        lefs[-1].write_text(MACRO_LEF.format(name=name))
+    (tmp_path / "blk.def").write_text(PLACED_DEF)
+    gds = [cell_gds(tmp_path / "ca.gds", "ca", db.Box(0, 0, 1000, 1000)),
+           cell_gds(tmp_path / "cb.gds", "cb", db.Box(0, 0, 3000, 500))]
+    out = merge.merge("blk", tmp_path / "blk.def", lefs, gds, tmp_path / "blk.gds")
+    layout = db.Layout()
+    layout.read(str(out))
+    shapes = {}
+    for name in ("ca", "cb"):
+        cell = layout.cell(name)
+        shapes[name] = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).bbox()
+    assert shapes["ca"] == db.Box(0, 0, 1000, 1000)
+    assert shapes["cb"] == db.Box(0, 0, 3000, 500)
+
+
+def test_merge_refuses_a_cell_without_gds(tmp_path):
+    lefs = []
+    for name in ("ca", "cb"):
+        lefs.append(tmp_path / f"{name}.lef")
+        lefs[-1].write_text(MACRO_LEF.format(name=name))
+    (tmp_path / "blk.def").write_text(PLACED_DEF)
+    gds = [cell_gds(tmp_path / "ca.gds", "ca", db.Box(0, 0, 1000, 1000))]
+    with pytest.raises(BuildError, match="cells cb have no GDS"):
+        merge.merge("blk", tmp_path / "blk.def", lefs, gds, tmp_path / "blk.gds")
+
+
+def test_merge_refuses_a_missing_file(tmp_path):
+    with pytest.raises(BuildError, match="no such file"):
+        merge.merge("blk", tmp_path / "blk.def", [], [], tmp_path / "blk.gds")

@@ -33,7 +33,8 @@ def test_module_ports(make, ports):
 
 
 def test_registry_holds_the_first_release():
-    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap", "cml_obuf"}
+    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap", "cml_obuf",
+                                           "cml_ring17"}
 
 
 @pytest.mark.parametrize("make", [cml_and2, cml_aoi21])

@@ -172,3 +172,18 @@ def test_pair_mismatch_picks_the_worst_stage_either_way():
     assert (round(share, 6), stage) == (round(100 * 0.4 / 2.4, 6), 11)
     caps[2 * 10 + 1] = ("s11_n", "0", 2 * FF)
     assert liberty_ring.pair_mismatch(extracted("cml_ring17", ring.PORTS, caps))[1] == 5
+
+
+def test_joint_figures_split_the_wired_stages():
+    delays = [2.8 * PS] * ring.STAGES
+    delays[8], delays[12], delays[16] = 3.5 * PS, 3.4 * PS, 4.0 * PS
+    delays[0], delays[1] = 2.7 * PS, 2.9 * PS
+    found = liberty_ring.joint_figures(delays)
+    assert found["td_abutted_median_ps"] == pytest.approx(2.8)
+    assert (found["td_stage9_ps"], found["td_stage13_ps"], found["td_stage17_ps"]) == pytest.approx((3.5, 3.4, 4.0))
+    assert liberty_ring.joint_figures(delays[::-1], wired=(1, 5, 9))["td_stage1_ps"] == pytest.approx(4.0)
+
+
+def test_joint_figures_refuse_a_short_list():
+    with pytest.raises(BuildError, match="16 stage delays"):
+        liberty_ring.joint_figures([2.8 * PS] * 16)

@@ -66,7 +66,8 @@ def test_tap_module():
 
 
 def test_registry():
-    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap", "cml_obuf"}
+    assert set(CELLS) == set(SCHEMATICS) == {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_bias", "cml_tap", "cml_obuf",
+                                           "cml_ring17"}
     for name, make in CELLS.items():
         assert make().name == name
 

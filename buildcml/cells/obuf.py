@@ -79,7 +79,11 @@ class ObufParams:
     @property
     def tail_resistance(self):
         # cml_bias sets VB for the x1 density; the tail runs lower, so its
-        # VBE is smaller and its emitter sits that much above V_RT.
+        # VBE is smaller and its emitter sits higher. Only the ideal-diode
+        # part (16 mV) is taken here. The model's emitter resistance of the
+        # Nx = 1 reference adds about 22 mV more (38 mV in all at 27 C), and
+        # the extracted rt head about 2.7 ohm, which takes most of it back:
+        # the extracted tail carries 7.74 mA at typ.
         density = self.tail_current / self.tail_nx
         return (V_RT + THERMAL_VOLTAGE * math.log(X1_DENSITY / density)) / self.tail_current
 

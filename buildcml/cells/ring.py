@@ -16,7 +16,7 @@ STAGES = 17
 
 # cml_buf_x1 does not invert, so an odd number of joints is exchanged. The
 # two joints between the rows are exchanged to keep their legs equal, and so
-# is the one across the tap cells in the middle of the second row.
+# is the one across the tap cells in the middle of the lower row.
 EXCHANGED = (9, 13, 17)
 
 STAGE_PORTS = ("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")
@@ -59,43 +59,46 @@ def cml_ring17():
 
 @dataclass(frozen=True)
 class Slot:
-    name:   str
-    cell:   str
-    row:    int      # 0 is the lower row, 1 the flipped row above it
-    mirror: bool     # the lower row's cell mirrored in x (inputs on its right)
+    name:    str
+    cell:    str
+    upright: bool     # VEE at the bottom; otherwise the cell is turned by 180 degrees
+    mirror:  bool     # mirrored in x as well (an upright cell's inputs on its right)
 
 
-# Each row is listed from left to right. The first row runs stage 1 to 9
-# left to right behind the mirrored output buffer; the second row is turned
-# over and runs stage 10 to 17 right to left, so stage 10 sits over stage 9
-# and stage 17 over stage 1. Eight stages fill nine columns, so the gap left
-# in the middle of the second row holds two taps, and the joint across them
-# is the ring's one long joint. The taps at the right end land the VB strap
-# that joins the two rows and a VEE strap.
-FIRST_ROW = (
-    Slot("obuf", OUTPUT, 0, True),
-    *(Slot(f"s{stage}", STAGE, 0, False) for stage in range(1, 10)),
-    Slot("tap1", TAP, 0, False),
+# Each row is listed from left to right, and the rows from the bottom up.
+# The rows share their VEE rail, so that VB may be joined between them (the
+# cell frame document, section 9). The upper row is upright and runs stage
+# 1 to 9 left to right behind the mirrored output buffer; the lower row is
+# turned and runs stage 10 to 17 right to left, so stage 10 sits under
+# stage 9 and stage 17 under stage 1. Eight stages fill nine columns, so the
+# gap left in the middle of the lower row holds two taps, and the joint
+# across them is the ring's one long joint. The taps at the right end land
+# the VB strap that joins the two rows.
+UPPER_ROW = (
+    Slot("obuf", OUTPUT, True, True),
+    *(Slot(f"s{stage}", STAGE, True, False) for stage in range(1, 10)),
+    Slot("tap1", TAP, True, False),
 )
-SECOND_ROW = (
-    *(Slot(f"s{stage}", STAGE, 1, False) for stage in range(17, 13, -1)),
-    Slot("tap2", TAP, 1, False),
-    Slot("tap3", TAP, 1, False),
-    *(Slot(f"s{stage}", STAGE, 1, False) for stage in range(13, 9, -1)),
-    Slot("tap4", TAP, 1, False),
+LOWER_ROW = (
+    *(Slot(f"s{stage}", STAGE, False, False) for stage in range(17, 13, -1)),
+    Slot("tap2", TAP, False, False),
+    Slot("tap3", TAP, False, False),
+    *(Slot(f"s{stage}", STAGE, False, False) for stage in range(13, 9, -1)),
+    Slot("tap4", TAP, False, False),
 )
+ROWS = (LOWER_ROW, UPPER_ROW)
 
-# cells whose right edges line up in the two rows; their taps land the VB
-# strap that joins the rows
-RIGHT_ALIGNED = ("tap1", "tap4")
+# cells whose right edges line up in the two rows, bottom row first; their
+# taps land the VB strap that joins the rows
+RIGHT_ALIGNED = ("tap4", "tap1")
 
 # TopMetal2 supply straps: net, the slot under the strap's centre and an
 # offset from that slot's centre in um. The output buffer draws 13 mA, so
 # it has a strap of each supply over it.
 SUPPLY_STRAPS = (
-    ("VEE", "tap1", 0.0),
-    ("VCC", "tap2", 0.0),
-    ("VCC", "tap3", 0.0),
+    ("VCC", "tap1", 0.0),
+    ("VEE", "tap2", 0.0),
+    ("VEE", "tap3", 0.0),
     ("VEE", "obuf", -12.0),
     ("VCC", "obuf", 12.0),
 )

@@ -45,6 +45,7 @@ of the core are listed in `signoff/pending` until they are drawn.
 | cml_bias    | drives VB                     | 20.16 × 18.90       | 381.0      | 4 npn13G2, 5 rppd |
 | cml_tap     | ptap1 tie to VEE, strap landing | 8.64 × 18.90      | 163.3      | none    |
 | cml_obuf    | Y = A, 50 Ω output buffer     | 85.44 × 18.90       | 1614.8     | 13 npn13G2, 11 rppd, 1 cap_cmim |
+| cml_ring17  | 17-stage ring oscillator block with cml_obuf | 258.24 × 40.20 | 10381 | 17 cml_buf_x1, 1 cml_obuf, 4 cml_tap |
 
 The gates take level-1 inputs (A of cml_and2, B of cml_aoi21) straight on a
 degenerated pair, and the other inputs through in-cell emitter followers at
@@ -58,6 +59,11 @@ cml_obuf drives a 50 Ω instrument off chip with 8 mA into on-chip 50 Ω
 loads, about 200 mV into the instrument. The instrument must be connected
 behind a DC block or through a bias tee to VCC, never as a 50 Ω straight to
 ground. Its datasheet is `doc/obuf.rst`.
+
+cml_ring17 is a block of the library's own cells: 17 cml_buf_x1 in two rows
+that share VEE, cml_obuf on the last stage and VB on a pin, placed by the
+project and routed by OpenROAD. Its floor plan and build are given in
+`doc/ring17.rst`, and its bench in `doc/ring.rst`.
 
 Pins follow the kit's names with an _N partner for each pair, as in the table
 below.
@@ -113,8 +119,10 @@ them.
 ## 3. Set-up and use
 
 The project needs the tools of the `chip` machine: KLayout, ngspice, Magic,
-Netgen, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the
-sign-off command `signoff`, which is installed on that machine and is the
+Netgen, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`, and the layer map
+of the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`
+(`/opt/orfs/flow` when unset), which the merge of cml_ring17 reads. It also
+needs the sign-off command `signoff`, which is installed on that machine and is the
 project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
@@ -123,7 +131,7 @@ Three commands build and check the library.
 
 | Command        | Result                                                        |
 |----------------|---------------------------------------------------------------|
-| `make library` | sets up `.venv`, writes every netlist, GDS and LEF under `build/` |
+| `make library` | sets up `.venv`, writes every netlist, GDS and LEF under `build/`, cml_ring17 included |
 | `make models`  | characterises the gates into `build/lib/` and writes the Verilog models into `build/verilog/`, after `make library` |
 | `make check`   | builds the library and its models, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
 
@@ -136,6 +144,7 @@ The `buildcml` command holds the steps.
 | Command                                   | Result                                        |
 |-------------------------------------------|-----------------------------------------------|
 | `buildcml stick cells/cml_buf_x1.stick`   | `build/gds/cml_buf_x1.gds` through `klayout -zz` |
+| `buildcml block cml_ring17`               | `build/gds/cml_ring17.gds` and `build/lef/cml_ring17.lef`: fixed placement, OpenROAD detailed routing and the cells' GDS merged in |
 | `buildcml netlist cml_buf_x1`             | `netlists/cml_buf_x1.spice` from the Hdl21 module |
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
