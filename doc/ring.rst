@@ -195,18 +195,41 @@ fast    39 s       135 s
 =============
 
 ``buildcml ring cml_buf_x1 --layout`` runs the extracted cml_ring17 block,
-a subcircuit with ports Y, Y_N, VB, VCC and VEE whose inner nets s1, s1_n
-to s17, s17_n are the stage outputs. They are probed as ``v(xring.s1)``.
-Y and Y_N are the outputs of cml_obuf. Each reaches a grounded 50 Ω through
-an ideal DC block, a source held at the output's level in a separate
+whose floor plan and build are given in *cml_ring17 ring oscillator block*.
+It is a subcircuit with ports Y, Y_N, VB, VCC and VEE whose inner nets s1,
+s1_n to s17, s17_n are the stage outputs, probed as ``v(xring.s1)``. Y and
+Y_N are the outputs of cml_obuf. Each reaches a grounded 50 Ω through an
+ideal DC block, a source held at the output's level in a separate
 operating-point run of the block with no outside load, and ramped with the
-supplies. VB comes from one cml_bias or from ``--vb``. The block reports
-its whole supply power (power_mW), cml_obuf included, and obuf_swing.
+supplies. VB comes from one cml_bias or from ``--vb``. The block reports its
+whole supply power (power_mW), cml_obuf included, and obuf_swing, the least
+peak-to-peak swing of the two outside loads.
 
-The block is not built yet, so this path has run only on a stand-in in the
-unit tests (section 8). Without the block's layout the command stops with
-``buildcml: cml_ring17 is not built``. The block's layout is expected at
-``build/gds/cml_ring17.gds``, or its netlist in the ``--extracted`` folder.
+Beside the ring's own figures the block run prints the following. Around
+the loop the stage delays add up to half a period whatever each one is, so
+the delays of the stages that drive the three wired joints (9, 13 and 17)
+are printed apart from the median of the others.
+
+=======================  ==================================================
+Figure                   Meaning
+=======================  ==================================================
+td_abutted_median_ps     median delay of the stages on abutted joints
+td_stage9_ps and so on   delay of each stage that drives a wired joint
+liberty_td_ps            mean Liberty delay of cml_buf_x1 over the stages,
+                         each at its next input pin's capacitance plus its
+                         route capacitance, at the fixed point of the
+                         transition tables
+liberty_gap_pct          its gap from td_f0_ps, held to 10%
+route_mean_fF            route capacitance of a stage net outside the
+route_max_fF             cells, mean and largest
+pair_mismatch_pct        largest difference between the two nets of a
+pair_mismatch_stage      stage pair, and its stage
+estimate_td_ps           the gate-delay formula on npn13G2 figures at the
+                         same corner
+=======================  ==================================================
+
+The figures at the three corners are given in *cml_ring17 ring oscillator
+block*, section 6.
 
 7. Mode sweep
 =============
@@ -284,8 +307,34 @@ extract included) and 114 s of wall time on the 8-core machine. Near the
 edge a 0.5 ps step moves f0 little: at VB = 1.12 V the start from 1
 transition gave 10.330 GHz at 0.5 ps and 10.341 GHz at 0.25 ps (0.10%).
 
-Not run: the sweep at the slow and fast corners, at FO2, on cml_ring17, and
-as a signoff bench (``--signoff``).
+The same sweep on the extracted cml_ring17 (``buildcml sweep cml_buf_x1
+--layout --corner typ`` on commit 2a51c8b, VB from a source) gave the table
+below, and the sweep bench of the sign-off run gives the same edge.
+
+========  ==========  ==========  ==========  ================================
+VB        Tail        f0          Swing       State, from 1 / from 3
+                                              transitions
+========  ==========  ==========  ==========  ================================
+1.180 V   1.489 mA    9.889 GHz   310.4 mV    normal / unsettled
+1.120 V   1.236 mA    9.658 GHz   255.3 mV    normal / unsettled
+1.060 V   0.987 mA    9.325 GHz   199.8 mV    normal / normal
+1.000 V   0.743 mA    8.830 GHz   141.1 mV    normal / normal
+0.940 V   0.510 mA    8.025 GHz   75.9 mV     normal / normal
+0.925 V   0.454 mA    7.739 GHz   53.8 mV     normal / normal
+0.9175 V  0.427 mA    7.583 GHz   38.2 mV     normal / normal
+0.9137 V  0.413 mA    7.507 GHz   26.8 mV     normal / normal
+0.910 V   0.400 mA                            still / still
+0.880 V   0.296 mA                            still / still
+========  ==========  ==========  ==========  ================================
+
+No jump appeared on the block either. From three transitions at the two
+highest currents the edges had not merged or settled within the run, and
+below them they merged into the normal mode. The bound at the edge of the
+normal mode (0.413 mA) is 276 mV, or 298 mV with the extracted wiring in
+series with each RE, against a measured swing of 27 mV there. On two cores
+the sweep bench took 287 s and 536 core-seconds.
+
+Not run: the sweep at the slow and fast corners and at FO2.
 
 8. Checks of the measurement
 ============================

@@ -51,9 +51,8 @@ the next A_N, Y_N to the next A). The joints are the following.
 ============  =========================  =====================================
 Joint         Kind                       Route
 ============  =========================  =====================================
-1 to 9        abutted, straight          a bridge of 1.44 µm between the
-10 to 13                                 output and input pins
-14 to 17
+the other 14  abutted, straight          a bridge of 1.44 µm between the
+                                         output and input pins
 9 to 10       row crossing, exchanged    both legs 20.31 µm down the
                                          shared column
 13 to 14      across two taps,           17.28 µm across the taps and
@@ -128,3 +127,63 @@ Merge       ``buildcml/merge.py`` reads the routed DEF with the platform's
             ``build/gds/cml_ring17.gds``
 LEF         ``lef/cml_ring17.lef``, CLASS BLOCK
 ==========  =============================================================
+
+5. Checks
+=========
+
+signoff judges cml_ring17 as a block cell. The checks and the bench that
+stands in for logic are the following.
+
+==================  =========================================================
+Check               What it holds
+==================  =========================================================
+drc                 no violation of the kit's KLayout deck on the merged GDS
+lvs                 the flattened layout against the schematic of section 4,
+                    with the cells' own subcircuits (212 devices, 5 ports)
+pex                 the netlist with wiring R and C that the ring bench runs
+lef                 size, pins on their own nets, all metal under a PIN or
+                    OBS
+ring17 bench        ring_oscillates, ring_methods_agree and obuf_swing of
+                    the specification; the project's liberty_ring row and
+                    stretch rows for the pair mismatch, the stage delays, the
+                    power and the gate-delay estimate
+==================  =========================================================
+
+6. Results
+==========
+
+The table below gives the ring bench at each corner, from ``signoff sim
+signoff/cml.toml ring17`` on commit 2a51c8b (``buildcml ring cml_buf_x1
+--layout --signoff``, VB from an extracted cml_bias). The delay of a stage
+runs from the previous stage's output crossing to its own, each node at its
+own 50% level.
+
+============================================  ==========  ==========  ==========
+Figure                                        typ         slow        fast
+============================================  ==========  ==========  ==========
+f0                                            9.775 GHz   7.637 GHz   12.058 GHz
+Td from f0 = 1/(2·17·f0)                      3.009 ps    3.851 ps    2.439 ps
+Td measured, mean of the 17 stages            3.009 ps    3.851 ps    2.439 ps
+Median of the 14 stages on abutted joints     2.836 ps    3.678 ps    2.282 ps
+Stage 9, row crossing                         3.666 ps    4.551 ps    3.055 ps
+Stage 13, joint across the taps               3.323 ps    4.186 ps    2.737 ps
+Stage 17, row crossing and cml_obuf           4.341 ps    5.371 ps    3.637 ps
+Liberty delay at each stage's loads, mean     2.996 ps    3.852 ps    2.388 ps
+Gap of the Liberty delay (row: at most 10%)   0.41%       0.01%       2.08%
+Stage swing                                   270–284 mV  252–261 mV  289–306 mV
+cml_obuf swing into the outside 50 Ω          0.202 V     0.181 V     0.222 V
+Block power, cml_obuf included                133.9 mW    120.0 mW    153.7 mW
+Gate-delay estimate from npn13G2 figures      1.483 ps    1.959 ps    1.202 ps
+============================================  ==========  ==========  ==========
+
+The wiring on a stage net outside the cells is 0.90 fF on average and
+5.90 fF at most, and the largest difference between the two nets of a pair
+is 9.5%, on stage 13's nets, whose exchanged legs cross in the turned row
+(stretch row, at most 10%). The Liberty delay is that of cml_buf_x1's A to
+Y and Y_N tables, at each stage's input pin capacitance plus its route
+capacitance, with the input transition taken as the fixed point of the
+transition tables. The estimate is the formula of *InP HBT Ring Oscillator
+with 2.0ps/stage Gate Delay* (section IV) with the npn13G2 figures of
+*Gate-delay estimate and CMOS context rings*. It leaves out the emitter
+degeneration, the loads and the wiring, and comes out at about half of the
+measured stage delay.
