@@ -8,7 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from buildcml import frame, kit, lef, merge, netlist, place
+from buildcml import frame, kit, merge, netlist, place
 from buildcml.cells import ring
 from buildcml.errors import BuildError
 
@@ -20,10 +20,9 @@ TIME_LIMIT = 600
 # Straps
 # ---------------------------------------------------------------------------
 
-# Each supply strap is 6.0 wide on TopMetal2 over a tap column, with a row
-# of TopVia2 where it crosses a rail of its own net; VB is joined between
-# the rows by a Metal4 strap on the taps' landings (doc/cell_frame.rst,
-# section 9).
+# Each supply strap is 6.0 wide on TopMetal2, with a row of TopVia2 where
+# it crosses a rail of its own net; VB is joined between the rows by a
+# Metal4 strap on the taps' landings (the cell frame document, section 9).
 SUPPLY_STRAP_WIDTH = 6.0
 TAP_LANDING        = 4.32
 

@@ -7,11 +7,71 @@ CI budget
 =========
 
 CI runs ``bash .ci/run`` on a fresh clone with an empty HOME and must end
-within 60 minutes on a machine of two cores. Each step of ``make check``
-prints its own time, and ``.ci/run`` prints the time of the environments.
+within 60 minutes. The machine that runs it has eight cores today and may
+have two, so each run is counted in core-seconds (user plus system time) as
+well as in wall time. Each step of ``make check`` prints its own time, and
+``.ci/run`` prints the time of the environments.
 
-1. Measured run
-===============
+1. Run with cml_obuf and cml_ring17
+===================================
+
+The times below come from one run of ``.ci/run`` on a fresh clone of commit
+f55544a, started as ``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash
+.ci/run`` on all eight cores. The whole run took 23 min 47 s and 6,810
+core-seconds.
+
+=====================================================  ==========
+Step                                                   8 cores
+=====================================================  ==========
+Environments (``.venv`` and ``.venv-pex``)             99 s
+Library, with cml_ring17 placed, routed and merged    39 s
+Models: ``buildcml char`` and ``buildcml verilog``     123 s
+Unit tests (718 passed, 2 expected failures)           228 s
+``signoff run``, whole                                 938 s
+Total                                                  23 min 47 s
+=====================================================  ==========
+
+Within ``signoff run`` the spec group took 744 s, the arcs check 486 s, the
+logic check 477 s and pex 209 s, side by side. The headroom bench is the
+largest part of the spec group: its twelve runs took 155 to 596 s each on
+the loaded machine, because each run now holds cml_obuf and its DC blocks
+beside the three gates and cml_bias in two copies. The four planted faults
+took 191 s and abutment of the six row cells 114 s.
+
+2. Ring and studies on two cores
+================================
+
+Each new bench was run alone with ``taskset -c 0,1 signoff sim
+signoff/cml.toml BENCH`` on commit 2a51c8b, whose cells and benches are
+those of f55544a. signoff's extraction of the cells that a bench needs is
+included.
+
+==========  ==============================  ==========  =============
+Bench       Runs                            Wall        Core-seconds
+==========  ==============================  ==========  =============
+ring17      three corners                   167 s       251
+sweep       typ, 20 ring runs               287 s       536
+estimate    three corners                   11 s        15
+cmos        one (no corner bears on it)     45 s        52
+obuf        three corners                   13 s        18
+==========  ==============================  ==========  =============
+
+Placing, routing and merging cml_ring17 (``buildcml block cml_ring17``)
+takes about 5 s of one core.
+
+3. Projection to two cores
+==========================
+
+The five-cell run of *buildcml architecture*, section 11, kept two cores
+89% busy (4,480 core-seconds in 42 minutes under ``taskset -c 0,1``). At
+that packing the 6,810 core-seconds of section 1 need about 64 minutes on
+two cores, over the 60-minute bound, so the two-core time stands in
+``signoff/pending``. This landing was not run whole on two cores. The headroom bench's growth with cml_obuf
+(about 1,560 core-seconds more) is the largest part of the rise, and the
+mode sweep the next.
+
+4. Earlier run on two cores
+===========================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
 7fb2d1c, started as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``
@@ -51,12 +111,11 @@ A run of commit cfc1483, which lacks only one unit test and a docstring of
 7fb2d1c, took 15 min 1 s on all eight cores, with the models step at 108 s
 and ``signoff run`` at 551 s.
 
-2. Margin
+5. Margin
 =========
 
-The measured run leaves about 19 minutes of the hour for the ring, its
-studies and the routed block, which the plan gives 13 minutes. Each will be
-timed the same way when it lands. The characterisation and signoff's arcs
+The ring, its studies and cml_obuf have taken the margin that the earlier
+run left, and the routed block is still to come. The characterisation and signoff's arcs
 and logic checks grow with each cell and corner, so a gate added later is
 timed against this margin. The headroom bench keeps its 0.5 ps step: on the
 schematics at the fast models, 0 °C and 4.029 V, a 0.5 ps step read the

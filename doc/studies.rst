@@ -240,14 +240,17 @@ rings. signoff refuses a command bench that does not read
 ``$SIGNOFF_NETLIST``, and these are the figures that each bench takes from
 it.
 
-Both benches stand in ``signoff/cml.toml`` with no ``[[spec]]`` row.
-``signoff run`` therefore leaves them out ("not run, as no row uses them"),
-so they add nothing to its time, and ``signoff/pending`` says so.
-``signoff sim signoff/cml.toml estimate -j 1`` ran the estimate at the three corners in 14.0 core-seconds,
-signoff's extraction of cml_buf_x1 included, and ``signoff sim
-signoff/cml.toml cmos --corner typ -j 1`` took 47.8. signoff runs a command
-bench once for each corner even with ``no_corners``, so the CMOS rings are
-simulated three times unless a corner is named. On the extracted netlist at
+Both benches stand in ``signoff/cml.toml`` with stretch rows that print
+their figures and gate nothing (``estimate_td``, ``cmos_inv_td`` and
+``cmos_and2_td``), because ``signoff run`` leaves out a bench that no row
+reads. The CMOS rows name the typ corner alone, and in the run of f55544a
+signoff ran the CMOS bench once. ``signoff sim signoff/cml.toml estimate
+-j 1`` ran the estimate at the three corners in 14.0 core-seconds, signoff's
+extraction of cml_buf_x1 included, and ``signoff sim signoff/cml.toml cmos
+--corner typ -j 1`` took 47.8. The ring bench prints the same estimate
+beside the stage delay of the extracted cml_ring17 at each corner
+(*cml_ring17 ring oscillator block*, section 6), so the signoff benches no
+longer take a stage delay on the command line. On the extracted netlist at
 typ the switching device sits at 0.604 V, the estimate is 1.483 ps and the
 cell draws 5.73 mW.
 
