@@ -133,15 +133,15 @@ needs no route of its own. In a flipped row the rows are mirrored with the
 cell. A joint that exchanges a pair (a cell used inverted) runs 10.13 between
 the rows and crosses itself.
 
-=====================  ===========  ======================================
-Item                   Value        Note
-=====================  ===========  ======================================
-Input track            x = 0.72     first track inside the 0.155 keep-out
-Output track           x = W − 0.72 W is the cell width
-True pin row           y = 14.50    A, B, Y
-Complement pin row     y = 5.81     A_N, B_N, Y_N
-Joining wire           1.44         output pin to the next cell's input
-=====================  ===========  ======================================
+=====================  ============  ======================================
+Item                   Value         Note
+=====================  ============  ======================================
+Input track            x = 0.72      first track inside the 0.155 keep-out
+Output track           x = W − 0.72  W is the cell width
+True pin row           y = 14.50     A, B, Y
+Complement pin row     y = 5.81      A_N, B_N, Y_N
+Joining wire           1.44          output pin to the next cell's input
+=====================  ============  ======================================
 
 A via onto a pin uses a 0.29 wide pad, so that a pad on one track keeps 0.235
 from the pin on the next. Two such pads on neighbouring tracks are only 0.19

@@ -24,7 +24,7 @@ core-seconds.
 Step                                                   8 cores
 =====================================================  ==========
 Environments (``.venv`` and ``.venv-pex``)             99 s
-Library, with cml_ring17 placed, routed and merged    39 s
+Library, with cml_ring17 placed, routed and merged     39 s
 Models: ``buildcml char`` and ``buildcml verilog``     123 s
 Unit tests (718 passed, 2 expected failures)           228 s
 ``signoff run``, whole                                 938 s
@@ -79,18 +79,18 @@ on an Intel Xeon at 2.00 GHz, so that the run saw two cores. pip had no cache,
 because HOME was empty. The planned minutes are those of *buildcml
 architecture*, section 11.
 
-=====================================================  ==========  ========
-Step                                                   Measured    Planned
-=====================================================  ==========  ========
-Environments (``.venv`` and ``.venv-pex``)             100 s       5 min
-Library: netlists, five stick compiles, LEF, decks     31 s        3 min
-Models: ``buildcml char`` and ``buildcml verilog``     279 s       12 min
-Unit tests (449 passed, 1 expected failure)            187 s       2 min
-``signoff run``, whole                                 1859 s      20 min
-Ring and studies                                       not built   8 min
-Routed block                                           not built   5 min
+=====================================================  ===========  ========
+Step                                                   Measured     Planned
+=====================================================  ===========  ========
+Environments (``.venv`` and ``.venv-pex``)             100 s        5 min
+Library: netlists, five stick compiles, LEF, decks     31 s         3 min
+Models: ``buildcml char`` and ``buildcml verilog``     279 s        12 min
+Unit tests (449 passed, 1 expected failure)            187 s        2 min
+``signoff run``, whole                                 1859 s       20 min
+Ring and studies                                       not built    8 min
+Routed block                                           not built    5 min
 Total                                                  40 min 56 s
-=====================================================  ==========  ========
+=====================================================  ===========  ========
 
 The models step runs ``signoff extract`` on the three gates and cml_bias,
 then nine operating-point runs and 24 table runs, two at a time. The table
