@@ -2,7 +2,6 @@
 # fanout.py                   FO1 and FO2 stage bench
 # ---------------------------------------------------------------------------
 
-import math
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -245,15 +244,7 @@ class Result:
 
 def mean_power(table):
     """Time average of the power the cell under test takes from its VCC source."""
-    time = table["time"]
-    # ngspice counts source current from + to - through the source, so a
-    # supply that delivers current reads negative.
-    power = -table[METER[0]] * table[METER[1]]
-    energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(time)))
-    average = energy / (time[-1] - time[0])
-    if not math.isfinite(average) or average <= 0:
-        raise measure.MeasureError(f"cell under test takes {average:.4g} W from VCC")
-    return average
+    return measure.supply_power(table["time"], table[METER[0]], table[METER[1]])
 
 
 def simulate(setup, fanout, run_dir):

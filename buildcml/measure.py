@@ -170,3 +170,29 @@ def stage_delays(table, inputs, outputs, edges, inverting=False):
         differential[output_sense] = arrived - launched
 
     return StageDelays(single, differential, {name: swing[name] for name in (true_out, comp_out)})
+
+
+# ---------------------------------------------------------------------------
+# Supply power
+# ---------------------------------------------------------------------------
+
+def supply_power(time, voltage, current, start=None, stop=None):
+    """Mean power that a supply delivers between start and stop (the whole table by default).
+
+    ngspice counts a source's current from + to - through it, so a supply
+    that delivers power reads negative; a supply that takes power is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no supply samples between {start:.4g} and {stop:.4g} s")
+    power = -np.asarray(voltage, dtype=float)[inside] * np.asarray(current, dtype=float)[inside]
+    span = time[inside]
+    average = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(span)) / (span[-1] - span[0]))
+    if not math.isfinite(average):
+        raise MeasureError(f"the supply power is {average}, not a number")
+    if average <= 0:
+        raise MeasureError(f"the supply delivers {average:.4g} W: it takes power")
+    return average

@@ -166,13 +166,14 @@ def joint_delays(time, waves, count, levels=None):
     return np.array(delays)
 
 
-def measure_ring(time, stages, start, stop, supply=None):
+def measure_ring(time, stages, start, stop, supply=None, least_swing=MIN_SWING):
     """Oscillation, period and stage delays of a ring between start and stop.
 
     stages holds the (Y, Y_N) waveforms of every stage in ring order, stage
     k driving stage k + 1 and the last driving the first. supply is the
     (voltage, current) of the source that feeds the ring stages alone, with
-    ngspice's sense of current.
+    ngspice's sense of current. A stage node that swings less than
+    least_swing makes the ring still.
     """
     time = np.asarray(time, dtype=float)
     if len(stages) < 3:
@@ -196,8 +197,8 @@ def measure_ring(time, stages, start, stop, supply=None):
 
     # sustained, over enough whole periods and above the least swing
     least = min(min(pair) for pair in swings_over(slice(None)))
-    if least < MIN_SWING:
-        return still(f"a stage node swings {least * 1e3:.1f} mV, under {MIN_SWING * 1e3:.0f} mV")
+    if least < least_swing:
+        return still(f"a stage node swings {least * 1e3:.1f} mV, under {least_swing * 1e3:.0f} mV")
     risings = []
     growth = math.inf
     for number, difference in enumerate(differences, start=1):
@@ -238,6 +239,24 @@ def measure_ring(time, stages, start, stop, supply=None):
     return result
 
 
+def single_ended(time, waves, start, stop):
+    """Stage pairs for measure_ring from one waveform a stage, each paired with its mirror about its own middle.
+
+    The mirror crosses the middle with the wave, so the single-ended and the
+    differential crossings are those of the wave itself.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = check_window(time, start, stop)
+    pairs = []
+    for number, wave in enumerate(waves, start=1):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasureError(f"stage {number}: {wave.size} samples against {time.size} times")
+        middle = (float(np.max(wave[inside])) + float(np.min(wave[inside]))) / 2
+        pairs.append((wave, 2 * middle - wave))
+    return pairs
+
+
 def common_period(periods):
     """Mean period of the stages, which must agree."""
     period = float(np.mean(periods))
@@ -254,19 +273,8 @@ def check_mode(result):
 
 
 def mean_power(time, supply, start, stop):
-    """Mean power from a supply between start and stop."""
-    voltage, current = (np.asarray(values, dtype=float) for values in supply)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"no supply samples between {start:.4g} and {stop:.4g} s")
-    # ngspice counts a source's current from + to - through it, so a
-    # supply that delivers power reads negative.
-    power = -voltage[inside] * current[inside]
-    span = time[inside]
-    average = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(span)) / (span[-1] - span[0]))
-    if not math.isfinite(average) or average <= 0:
-        raise MeasureError(f"ring supply delivers {average:.4g} W")
-    return average
+    """Mean power from a (voltage, current) supply between start and stop."""
+    return measure.supply_power(time, *supply, start, stop)
 
 
 def figures(result, layout=False):

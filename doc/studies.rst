@@ -153,11 +153,11 @@ The circuits are listed in the table below.
 ==================  ==========================================================
 Part                Value
 ==================  ==========================================================
-Inverter ring       17 sg13g2_inv_1, each driving the next, run to 5 ns
+Inverter ring       17 sg13g2_inv_1, each driving the next, run to 7.5 ns
 AND ring            17 sg13g2_and2_1 with the ring on A and B held at VDD,
                     closed through one sg13g2_inv_1 on a supply of its own
                     (an AND ring alone latches, design review DR-6), run to
-                    11 ns
+                    19 ns
 Start               the output of the first stage is held at 0 V for the
                     operating point and released at the start of the run
 Run                 transient with 1 ps steps, one ngspice thread a run
@@ -166,30 +166,32 @@ Chain               one sg13g2_inv_1 on its own supply between two before and
                     at 600 ps, as a second simulation
 ==================  ==========================================================
 
-Each stage output is read at its own 50% level, the middle of its high and
-low over the second half of the run. The first period is dropped as
-start-up, and the figures are read over the whole periods of the first
-stage after it, at least three, with half a period of data left after the
-last. The periods must agree within 1%. f0 is the count of whole periods
-over their length, and Td = 1/(2·n·f0). The measured delay of a stage runs
-from each crossing of the stage before it to the next crossing of its own
-output, the mean of its rising and falling edges. The power of a stage is
-the mean supply current over the same whole periods, times VDD, over the
-count of stages on that supply. A ring that does not swing 80% of VDD, that
-holds fewer than three whole periods or whose period varies reports f0 = 0
-and no delay, and the command then fails.
+The rings are measured by the same code as the CML ring
+(*Ring oscillator bench and mode sweep*, section 3), each stage output paired
+with its own mirror about its middle, so that a single node stands for a
+differential pair. The window runs from 1 ns (2.5 ns for the AND ring),
+after start-up, to the end of the run. Each node is read at its own 50%
+level, the middle of its high and low in the window, and the measured delay
+of a stage runs from each crossing of the stage before it to the next
+crossing of its own output, whatever its sense. The power of a stage is the
+mean supply power over the whole periods, over the count of stages on that
+supply. A ring that does not swing 80% of VDD reports f0 = 0 and no delay,
+and the command then fails; one that holds too few whole periods or whose
+stages disagree on the period fails as unsettled.
 
 For the AND ring the and2 delay from f0 is (T/2 − T_inv)/17, with T_inv the
 delay of the closing inverter measured in the same ring. The figures of
-``buildcml study cmos --stage-delay 3.015`` on commit aef433f are given in
-the table below.
+``buildcml study cmos`` after the change to the shared measurement (the
+commit that removed ``buildcml/study/oscillator.py``) are given in the table
+below. They equal those of commit aef433f, but for the closing inverter's
+power (3.19 µW there).
 
 ==================================  =========  ==========  ===========  ===========
 Ring                                f0         Td from f0  Td measured  Power/stage
 ==================================  =========  ==========  ===========  ===========
 17 sg13g2_inv_1                     1114 MHz   26.40 ps    26.40 ps     9.71 µW
 17 sg13g2_and2_1 and sg13g2_inv_1   428.2 MHz  67.16 ps    67.16 ps     7.13 µW
-its closing sg13g2_inv_1                                   25.78 ps     3.19 µW
+its closing sg13g2_inv_1                                   25.78 ps     3.17 µW
 ==================================  =========  ==========  ===========  ===========
 
 The two delay columns agree by construction, since the crossing delays
@@ -264,15 +266,15 @@ File                            Holds
 ==============================  ==============================================================
 test_study_estimate.py          the paper's 2.0144 ps and each term, swapped and dropped terms,
                                 missing, unknown, non-positive and garbled inputs
-test_study_oscillator.py        synthetic rings of known period and delays, unequal delays in
-                                both orders, followers closed through an inverter, rings that
-                                do not oscillate, each limit just past, garbled input, power
 test_study_npn.py               the agreement limit just past in both senses, two-port
                                 arithmetic on a hybrid-π, operating-point figures by hand,
                                 the runs at typ against their second opinion and the working
                                 point by hand, doubled base resistance (one expected failure)
-test_study_cmos.py              the kit's nominal supply, decks, ring tables by hand, garbled
-                                or missing tables and Liberty, the inverter ring against the
-                                chain, and 17 sg13g2_and2_1 closed on themselves, which must
-                                report no oscillation
+test_study_cmos.py              the kit's nominal supply, decks, single-ended synthetic rings
+                                of known period and delays, unequal delays in both orders,
+                                followers closed through an inverter, a swing just under 80%
+                                of VDD, a flat ring, ring tables by hand, garbled or missing
+                                tables and Liberty, the inverter ring against the chain, and
+                                17 sg13g2_and2_1 closed on themselves, which must report no
+                                oscillation
 ==============================  ==============================================================

@@ -7,9 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from buildcml import kit, measure, spice
+import numpy as np
+
+from buildcml import kit, measure, ring, spice
 from buildcml.study import StudyError, npn, require_agreement
-from buildcml.study.oscillator import measure_ring, stage_power, window_mean
 
 STAGES      = 17
 TEMPERATURE = 27
@@ -51,9 +52,9 @@ def nominal_supply(liberty=None):
 class Bench:
     name:      str
     title:     str
+    start:     float      # s, start of the measured window, after start-up
     stop:      float      # s, run length
     stages:    tuple      # output node of each ring stage, in ring order
-    inverting: tuple
     supplies:  tuple      # (source, stages it feeds)
     body:      tuple      # instance and source lines
 
@@ -69,14 +70,15 @@ def header(title, supply):
     ]
 
 
-# Each run holds a start-up period and three whole periods with margin at
-# mos_tt (T = 0.90 ns and 2.34 ns). A slower ring reports too few periods
-# and is refused, not cut short.
+# Each run holds a start-up period before the window and, at mos_tt
+# (T = 0.90 ns and 2.34 ns), the six whole periods with margin that the
+# ring measurement asks for. A slower ring is refused as too short, not
+# cut short.
 def inverter_ring():
     nodes = tuple(f"n{index}" for index in range(STAGES))
     body = ["Vdd vdd 0 {vdd}"]
     body += [f"x{index} n{index} n{(index - 1) % STAGES} vdd 0 sg13g2_inv_1" for index in range(STAGES)]
-    return Bench("inv", f"{STAGES}-stage ring of sg13g2_inv_1", 5e-9, nodes, (True,) * STAGES,
+    return Bench("inv", f"{STAGES}-stage ring of sg13g2_inv_1", 1e-9, 7.5e-9, nodes,
                  (("vdd", STAGES),), tuple(body))
 
 
@@ -85,8 +87,8 @@ def and_ring():
     nodes = tuple(f"n{index}" for index in range(STAGES + 1))
     body = ["Vdd vdd 0 {vdd}", "Vinv vinv 0 {vdd}", f"xinv n0 n{STAGES} vinv 0 sg13g2_inv_1"]
     body += [f"x{index} n{index} n{index - 1} vdd vdd 0 sg13g2_and2_1" for index in range(1, STAGES + 1)]
-    return Bench("and2", f"{STAGES} sg13g2_and2_1 closed through one sg13g2_inv_1", 11e-9, nodes,
-                 (True,) + (False,) * STAGES, (("vdd", STAGES), ("vinv", 1)), tuple(body))
+    return Bench("and2", f"{STAGES} sg13g2_and2_1 closed through one sg13g2_inv_1", 2.5e-9, 19e-9, nodes,
+                 (("vdd", STAGES), ("vinv", 1)), tuple(body))
 
 
 def ring_vectors(bench):
@@ -153,18 +155,21 @@ def chain_deck(supply, table):
 @dataclass(frozen=True)
 class RingResult:
     bench:   Bench
-    figures: object       # oscillator.RingFigures
+    figures: object       # ring.RingResult
     power:   dict         # source -> W for each stage it feeds
 
 
 def read_ring(bench, path, supply):
+    """The CML ring's measurement on one node a stage, each read at its own 50% level."""
     table = measure.read_table(path, ring_vectors(bench))
-    stages = [table[f"v({node})"] for node in bench.stages]
-    figures = measure_ring(table["time"], stages, LEAST_SWING_SHARE * supply, bench.inverting)
+    time = table["time"]
+    stages = ring.single_ended(time, [table[f"v({node})"] for node in bench.stages], bench.start, bench.stop)
+    figures = ring.measure_ring(time, stages, bench.start, bench.stop, least_swing=LEAST_SWING_SHARE * supply)
     if not figures.oscillates:
         return RingResult(bench, figures, {})
 
-    power = {source: stage_power(table["time"], table[f"i({source})"], supply, figures, count)
+    level = np.full_like(time, supply)
+    power = {source: measure.supply_power(time, level, table[f"i({source})"], *figures.span) / count
              for source, count in bench.supplies}
     return RingResult(bench, figures, power)
 
@@ -188,10 +193,8 @@ def read_chain(path, supply):
 
     # the cycle runs from before the first edge to the end, both edges settled
     start = rise / 2
-    drawn = -window_mean(time, table["i(vdut)"], start, CHAIN_STOP)
-    if drawn <= 0:
-        raise StudyError(f"{path}: the chain inverter draws {drawn:.4g} A")
-    return ChainResult(sum(delays) / 2, supply * drawn * (CHAIN_STOP - start))
+    power = measure.supply_power(time, np.full_like(time, supply), table["i(vdut)"], start, CHAIN_STOP)
+    return ChainResult(sum(delays) / 2, power * (CHAIN_STOP - start))
 
 
 @dataclass(frozen=True)
@@ -208,13 +211,13 @@ class Context:
         found = {"vdd_V": self.supply, "cml_power_mW": self.cml.power * 1e3}
         for key, result in (("inv", self.inverter), ("and2", self.gate)):
             found[f"{key}_oscillates"] = 1 if result.figures.oscillates else 0
-            found[f"{key}_f0_MHz"] = result.figures.frequency / 1e6
+            found[f"{key}_f0_MHz"] = result.figures.frequency / 1e6 if result.figures.oscillates else 0.0
         if not (self.inverter.figures.oscillates and self.gate.figures.oscillates):
             return found
 
         inverter = self.inverter.figures
-        found["inv_td_f0_ps"] = inverter.frequency_delay() * 1e12
-        found["inv_td_measured_ps"] = inverter.mean_delay() * 1e12
+        found["inv_td_f0_ps"] = inverter.td_f0 * 1e12
+        found["inv_td_measured_ps"] = inverter.td_direct * 1e12
         found["inv_power_uW"] = self.inverter.power["vdd"] * 1e6
 
         gate = self.gate.figures
@@ -232,7 +235,7 @@ class Context:
         """Inverter ring figures against the chain, a second simulation."""
         for result in (self.inverter, self.gate):
             if not result.figures.oscillates:
-                raise StudyError(f"{result.bench.title} does not oscillate: {'; '.join(result.figures.flags)}")
+                raise StudyError(f"{result.bench.title} does not oscillate: {result.figures.reason}")
         found = self.figures()
         return {
             "td": require_agreement("inverter delay", found["chain_td_ps"], found["inv_td_measured_ps"]),
