@@ -475,6 +475,22 @@ def _study(args):
     return 0
 
 
+def ring_options(parser, runs):
+    """Options that the ring and the sweep share."""
+    parser.add_argument("cell")
+    parser.add_argument("--stages", type=int, default=17)
+    parser.add_argument("--fanout", type=int, default=1)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--layout", action="store_true", help="the extracted cml_ring17 block instead of a netlist ring")
+    parser.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
+    parser.add_argument("--config", default="signoff/cml.toml")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--runs", default=runs)
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buildcml", description="CML cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -526,37 +542,15 @@ def main(argv=None):
     sim.set_defaults(run=_sim)
 
     ring = commands.add_parser("ring", help="ring oscillator of extracted cells: f0, stage delay both ways, power")
-    ring.add_argument("cell")
-    ring.add_argument("--stages", type=int, default=17)
-    ring.add_argument("--fanout", type=int, default=1)
-    ring.add_argument("--corner", default="typ")
+    ring_options(ring, "build/ring")
     ring.add_argument("--vb", type=float, help="VB in V from an ideal source, instead of cml_bias")
-    ring.add_argument("--layout", action="store_true", help="the extracted cml_ring17 block instead of a netlist ring")
-    ring.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
-    ring.add_argument("--config", default="signoff/cml.toml")
-    ring.add_argument("--gds", default="build/gds")
-    ring.add_argument("--lef", default="build/lef")
-    ring.add_argument("--runs", default="build/ring")
-    ring.add_argument("--signoff", action="store_true",
-                      help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
     ring.set_defaults(run=_ring)
 
     sweep = commands.add_parser("sweep", help="tail current swept through VB: f against the tail current and the "
                                               "jump to the higher ring mode")
-    sweep.add_argument("cell")
-    sweep.add_argument("--stages", type=int, default=17)
-    sweep.add_argument("--fanout", type=int, default=1)
-    sweep.add_argument("--corner", default="typ")
+    ring_options(sweep, "build/sweep")
     sweep.add_argument("--grid", type=float, nargs="+", help="VB values in V of the coarse grid")
     sweep.add_argument("--steps", type=int, help="bisection steps on each edge of the normal mode")
-    sweep.add_argument("--layout", action="store_true", help="the extracted cml_ring17 block instead of a netlist ring")
-    sweep.add_argument("--extracted", help="a folder of extracted netlists to use instead of running signoff extract")
-    sweep.add_argument("--config", default="signoff/cml.toml")
-    sweep.add_argument("--gds", default="build/gds")
-    sweep.add_argument("--lef", default="build/lef")
-    sweep.add_argument("--runs", default="build/sweep")
-    sweep.add_argument("--signoff", action="store_true",
-                       help="run as a signoff bench: netlist, header and folder from SIGNOFF_* and figures as name = value")
     sweep.set_defaults(run=_sweep)
 
     char = commands.add_parser("char", help="characterise the gates into one Liberty file per corner")

@@ -87,10 +87,7 @@ def write_cell(gds, name, schematic, out):
     if abs(round(width / frame.SITE_WIDTH) * frame.SITE_WIDTH - width) > 1e-6:
         raise BuildError(f"{gds}: {name} width {width} um is no multiple of the site")
 
-    found = labelled_pins(layout, cell, ports)
-    missing = [port for port in ports if port not in found]
-    if missing:
-        raise BuildError(f"{gds}: {name} has no pin for {', '.join(missing)}")
+    found = every_pin(layout, cell, ports, f"{gds}: {name}")
 
     lines = [BANNER.format(name=Path(out).name), HEADER]
     lines.append(f"MACRO {name}")
@@ -100,23 +97,7 @@ def write_cell(gds, name, schematic, out):
     lines.append(f"  SIZE {number(width)} BY {number(height)} ;")
     lines.append("  SYMMETRY X Y ;")
     lines.append(f"  SITE {frame.SITE_NAME} ;")
-    for port in ports:
-        pin_direction, use = direction(port)
-        lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {pin_direction} ;")
-        lines.append(f"    USE {use} ;")
-        if use != "SIGNAL":
-            lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
-        by_layer = {}
-        for layer, box in found[port]:
-            by_layer.setdefault(layer, db.Region()).insert(box)
-        for layer in OBS_LAYERS:
-            if layer in by_layer:
-                lines.append(f"      LAYER {layer} ;")
-                lines.extend(f"        {rect(box, dbu)}" for box in rectangles(by_layer[layer]))
-        lines.append("    END")
-        lines.append(f"  END {port}")
+    lines += pin_lines(ports, found, dbu, abutment=True)
 
     # every other metal, the MIM plates on Metal5 and TopMetal1 included
     lines.append("  OBS")
@@ -136,6 +117,34 @@ def write_cell(gds, name, schematic, out):
     lines.append("")
     lines.append("END LIBRARY")
     Path(out).write_text("\n".join(lines) + "\n")
+
+
+def pin_lines(ports, found, dbu, abutment):
+    """PIN groups of every port; a row cell's supply pins abut its neighbours'."""
+    lines = []
+    for port in ports:
+        pin_direction, use = direction(port)
+        lines += [f"  PIN {port}", f"    DIRECTION {pin_direction} ;", f"    USE {use} ;"]
+        if abutment and use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        by_layer = {}
+        for layer, box in found[port]:
+            by_layer.setdefault(layer, db.Region()).insert(box)
+        for layer in OBS_LAYERS:
+            if layer in by_layer:
+                lines.append(f"      LAYER {layer} ;")
+                lines.extend(f"        {rect(box, dbu)}" for box in rectangles(by_layer[layer]))
+        lines += ["    END", f"  END {port}"]
+    return lines
+
+
+def every_pin(layout, cell, ports, where):
+    found = labelled_pins(layout, cell, ports)
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise BuildError(f"{where} has no pin for {', '.join(missing)}")
+    return found
 
 
 def labelled_pins(layout, cell, ports):
@@ -299,10 +308,7 @@ def write_block(gds, name, ports, out):
     if outline.left != 0 or outline.bottom != 0:
         raise BuildError(f"{gds}: {name} starts at ({outline.left * dbu}, {outline.bottom * dbu}), not at the origin")
 
-    found = labelled_pins(layout, cell, ports)
-    missing = [port for port in ports if port not in found]
-    if missing:
-        raise BuildError(f"{gds}: {name} has no pin for {', '.join(missing)}")
+    found = every_pin(layout, cell, ports, f"{gds}: {name}")
 
     lines = [BANNER.format(name=Path(out).name), HEADER]
     lines.append(f"MACRO {name}")
@@ -311,21 +317,7 @@ def write_block(gds, name, ports, out):
     lines.append(f"  FOREIGN {name} 0 0 ;")
     lines.append(f"  SIZE {number(outline.right * dbu)} BY {number(outline.top * dbu)} ;")
     lines.append("  SYMMETRY X Y ;")
-    for port in ports:
-        pin_direction, use = direction(port)
-        lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {pin_direction} ;")
-        lines.append(f"    USE {use} ;")
-        lines.append("    PORT")
-        by_layer = {}
-        for layer, box in found[port]:
-            by_layer.setdefault(layer, db.Region()).insert(box)
-        for layer in OBS_LAYERS:
-            if layer in by_layer:
-                lines.append(f"      LAYER {layer} ;")
-                lines.extend(f"        {rect(box, dbu)}" for box in rectangles(by_layer[layer]))
-        lines.append("    END")
-        lines.append(f"  END {port}")
+    lines += pin_lines(ports, found, dbu, abutment=False)
 
     # Each layer is obstructed whole, but for a channel from every pin on it
     # to the nearest edge, so that a router can reach the pin; the metal in

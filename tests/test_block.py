@@ -365,12 +365,18 @@ def cell_gds(path, name, box):
     return path
 
 
-def test_merge_keeps_same_named_subcells_apart(tmp_path):
+def placed_block(folder):
+    """The DEF of two placed cells, ca and cb, and their LEF files."""
     lefs = []
     for name in ("ca", "cb"):
-        lefs.append(tmp_path / f"{name}.lef")
+        lefs.append(folder / f"{name}.lef")
         lefs[-1].write_text(MACRO_LEF.format(name=name))
-    (tmp_path / "blk.def").write_text(PLACED_DEF)
+    (folder / "blk.def").write_text(PLACED_DEF)
+    return lefs
+
+
+def test_merge_keeps_same_named_subcells_apart(tmp_path):
+    lefs = placed_block(tmp_path)
     gds = [cell_gds(tmp_path / "ca.gds", "ca", db.Box(0, 0, 1000, 1000)),
            cell_gds(tmp_path / "cb.gds", "cb", db.Box(0, 0, 3000, 500))]
     out = merge.merge("blk", tmp_path / "blk.def", lefs, gds, tmp_path / "blk.gds")
@@ -385,11 +391,7 @@ def test_merge_keeps_same_named_subcells_apart(tmp_path):
 
 
 def test_merge_refuses_a_cell_without_gds(tmp_path):
-    lefs = []
-    for name in ("ca", "cb"):
-        lefs.append(tmp_path / f"{name}.lef")
-        lefs[-1].write_text(MACRO_LEF.format(name=name))
-    (tmp_path / "blk.def").write_text(PLACED_DEF)
+    lefs = placed_block(tmp_path)
     gds = [cell_gds(tmp_path / "ca.gds", "ca", db.Box(0, 0, 1000, 1000))]
     with pytest.raises(BuildError, match="cells cb have no GDS"):
         merge.merge("blk", tmp_path / "blk.def", lefs, gds, tmp_path / "blk.gds")

@@ -90,19 +90,26 @@ def format_value(key, value):
 # Hdl21 module
 # ---------------------------------------------------------------------------
 
+def empty_module(table):
+    """An Hdl21 module with the ports and inner nets of a device table or a block, and its signals by name."""
+    import hdl21 as h
+
+    module = h.Module(name=table.name)
+    signals = {}
+    for port in table.ports:
+        signals[port] = module.add(h.Port(name=port))
+    for net in table.inner_nets():
+        signals[net] = module.add(h.Signal(name=net))
+    return module, signals
+
+
 def to_module(schematic):
     # Imported here, so that the plain netlist writer still works where
     # hdl21 is not installed.
-    import hdl21 as h
     from hdl21.prefix import Prefix, Prefixed
     from ihp_hdl21 import primitives
 
-    module = h.Module(name=schematic.name)
-    signals = {}
-    for port in schematic.ports:
-        signals[port] = module.add(h.Port(name=port))
-    for net in schematic.inner_nets():
-        signals[net] = module.add(h.Signal(name=net))
+    module, signals = empty_module(schematic)
 
     # Lengths go in as prefixed values. A bare number is written bare, and
     # the kit models read it in metres.
@@ -154,12 +161,7 @@ def to_block_module(block, cell_ports):
     for cell, ports in cell_ports.items():
         externals[cell] = h.ExternalModule(name=cell, port_list=[h.Port(name=port) for port in ports])
 
-    module = h.Module(name=block.name)
-    signals = {}
-    for port in block.ports:
-        signals[port] = module.add(h.Port(name=port))
-    for net in block.inner_nets():
-        signals[net] = module.add(h.Signal(name=net))
+    module, signals = empty_module(block)
 
     for part in block.parts:
         ports = cell_ports[part.cell]
