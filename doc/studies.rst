@@ -97,7 +97,7 @@ tau_b + tau_c       difference of cbe between the two runs, over gm
 
 The same runs drive each port of the device in turn at 1 GHz and 10 GHz.
 That two-port gives a second opinion at typ on Ccb, Rbb and the transit
-time, and the junction of the model card, evaluated by hand at the internal
+time, and the junction formula of the model card, evaluated at the internal
 VBE, gives one on the depletion Cbe. Each must lie within 25% of its figure,
 and the run fails beyond that, after printing. The second opinions are
 compared in the table below.
@@ -267,14 +267,15 @@ File                            Holds
 test_study_estimate.py          the paper's 2.0144 ps and each term, swapped and dropped terms,
                                 missing, unknown, non-positive and garbled inputs
 test_study_npn.py               the agreement limit just past in both senses, two-port
-                                arithmetic on a hybrid-π, operating-point figures by hand,
-                                the runs at typ against their second opinion and the working
-                                point by hand, doubled base resistance (one expected failure)
+                                arithmetic on a hybrid-π, operating-point figures against
+                                hand formulas, the runs at typ against their second opinion
+                                and the working point against a hand formula, doubled base
+                                resistance (one expected failure)
 test_study_cmos.py              the kit's nominal supply, decks, single-ended synthetic rings
                                 of known period and delays, unequal delays in both orders,
                                 followers closed through an inverter, a swing just under 80%
-                                of VDD, a flat ring, ring tables by hand, garbled or missing
-                                tables and Liberty, the inverter ring against the chain, and
-                                17 sg13g2_and2_1 closed on themselves, which must report no
-                                oscillation
+                                of VDD, a flat ring, ring tables against hand values,
+                                garbled or missing tables and Liberty, the inverter ring
+                                against the chain, and 17 sg13g2_and2_1 closed on themselves,
+                                which must report no oscillation
 ==============================  ==============================================================

@@ -205,8 +205,8 @@ def test_obuf_deck_figures(library):
     assert "print outside_swing_y_mv outside_swing_y_n_mv tail_ma power_mw block_drop_mv" in deck
 
 
-def test_obuf_figures_by_hand(library, tmp_path):
-    """Swing, tail current, block level and power by hand, typ schematic."""
+def test_obuf_figures_against_hand_formulas(library, tmp_path):
+    """Swing, tail current, block level and power against hand formulas, typ schematic."""
     lines = benches.obuf_deck(library).splitlines()
     run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     probe = ["let emitter = v(xobuf.te)[0]", "print emitter"]

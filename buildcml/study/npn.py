@@ -249,7 +249,7 @@ def depletion_by_hand(voltage, card):
 
 
 def two_port_figures(full, bare):
-    """Second opinion: Ccb, Rbb and the transit time from the two-port, depletion Cbe by hand."""
+    """Second opinion: Ccb, Rbb and the transit time from the two-port, depletion Cbe from the card's formula."""
     low, high = 0, 1
     y_low = matrix(full.ports, low)
     collector_base = float(-y_low[0, 1].imag / (2 * math.pi * LOW))
