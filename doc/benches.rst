@@ -13,8 +13,9 @@ are generated from the schematic netlists by ``buildcml bench`` and
 committed under ``benches/``. signoff runs them on the netlists that
 ``signoff extract`` writes (wiring R and C), with its own models,
 temperature and supply, and the committed decks are held equal to rebuilt
-ones by a ``[[rebuilt]]`` entry. ``buildcml post`` turns what the headroom and swing runs wrote into
-the figures that signoff judges, with the cell and device that set each.
+ones by a ``[[rebuilt]]`` entry. ``buildcml post`` turns what the headroom
+and swing runs wrote into the figures that signoff judges, with the cell and
+device that set each.
 
 1. Circuit
 ==========
@@ -34,7 +35,7 @@ Input drive           each input pair through its own cml_buf_x1, which an
                       ideal 300 mV source with 10 ps ramps drives
 Output load           each output pair into one cml_buf_x1; each output of
                       cml_obuf into a grounded 50 Ω behind an ideal DC
-                      block (``doc/obuf.rst``, section 4)
+                      block (*cml_obuf output buffer*, section 4)
 Bias                  one cml_bias feeds VB of every cell, its own devices
                       under test too
 Vectors               every input vector in Gray order and back to the
@@ -96,10 +97,11 @@ one-input cell at each corner. It prints the swing into the outside 50 Ω of
 each output (the level 5 ps before the end of the second high vector less
 that before the end of the second low one), the tail current and the power
 from the buffer's supply, each the mean over the last three vectors, and
-the drop of the DC block's level under VCC. No row judges them, since the
-specification's obuf_swing row belongs to the ring bench, so ``signoff run``
-leaves the bench out and ``signoff sim signoff/cml.toml obuf`` runs it.
-``doc/obuf.rst`` lists its figures.
+the drop of the DC block's level under VCC. The project's rows
+obuf_cell_swing_y and obuf_cell_swing_y_n hold each swing to at least
+150 mV at every corner, the bound of the specification's obuf_swing row,
+which the ring bench judges on cml_ring17. *cml_obuf output buffer* lists
+the figures.
 
 5. Bias
 =======
@@ -130,7 +132,8 @@ currents within 8%, on the schematic at typ.
 The figures below are those of ``signoff run signoff/cml.toml`` on the
 extracted netlists of the layouts in ``cells/`` (wiring R and C), in the CI
 run of commit 4f1ce7e. The headroom rows run at each corner's models at 0
-and 100 °C and at 3.871 and 4.029 V, both copies of the circuit together. The worst of each cell over those twelve runs is the following.
+and 100 °C and at 3.871 and 4.029 V, both copies of the circuit together.
+The worst of each cell over those twelve runs is the following.
 
 =============  ==================================  ==================================  ===================================
 Cell           Largest VCE                         Largest forward VBC                 Hottest junction
@@ -141,7 +144,7 @@ cml_aoi21      1.264 V, qa2n, fast 0 °C 4.029 V    0.396 V, qc1, fast 100 °C 4
 cml_bias       1.174 V, qo, fast 100 °C 4.029 V    0.182 V, qo, slow 0 °C 3.871 V      121.8 °C, qo, fast 100 °C 4.029 V
 =============  ==================================  ==================================  ===================================
 
-cml_obuf came later, and its figures are those of ``doc/obuf.rst``
+cml_obuf came later, and its figures are those of *cml_obuf output buffer*
 (section 5), from its own landing. Its tail sets the largest VCE of the
 library, 1.340 V at the fast models, 100 °C and 4.029 V.
 

@@ -12,7 +12,8 @@ ones with wiring R and C that signoff itself simulates, and writes one
 Liberty file per corner to ``lib/``. ``buildcml verilog`` then writes the
 Verilog models of ``verilog/`` with delays read from the typical Liberty.
 Both are committed, and signoff's ``[[rebuilt]]`` entries hold them equal
-to the ones that CI builds. signoff's logic, liberty and arcs checks judge them against fresh
+to the ones that CI builds. signoff's logic, liberty and arcs checks judge
+them against fresh
 ngspice runs at every corner.
 
 1. Corners and levels

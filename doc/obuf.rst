@@ -103,7 +103,7 @@ the low output falls to 0.40 V under VCC, which is why the level-1 bases sit
 ===================
 
 The cell is 178 sites wide, 85.44 × 18.90 µm (1614.8 µm²), on the CMLSite
-frame of ``doc/cell_frame.rst``. The two output columns (load, level-1 and
+frame of *Cell frame*. The two output columns (load, level-1 and
 level-2 device) mirror each other about the pair's axis at x = 54.24 µm,
 with the pair over the tail and the level-2 diode, and the followers, the
 feed diode and cb at the left. Each rail carries 32 stacks for 12.75 mA,
@@ -172,11 +172,11 @@ whatever vector came first.
 5. Headroom
 ===========
 
-The headroom bench (``doc/benches.rst``) holds the 13 npn13G2 of cml_obuf,
-in both supply copies, to the vce_max, vbc_max and tj_max rows at every
-corner, temperature and supply of the grid. The worst over cml_obuf's
-devices at each condition follows, on the extracted netlists from the
-records of ``signoff run signoff/cml.toml`` in the working copy of this
+The headroom bench (*Headroom, swing and bias benches*) holds the 13 npn13G2
+of cml_obuf, in both supply copies, to the vce_max, vbc_max and tj_max rows
+at every corner, temperature and supply of the grid. The worst over
+cml_obuf's devices at each condition follows, on the extracted netlists from
+the records of ``signoff run signoff/cml.toml`` in the working copy of this
 cell's landing, and on the schematics from the same generated deck run by
 ``benches.schematic_deck``. The worst was always in the copy at the full
 supply.
@@ -207,11 +207,11 @@ the three VBE are smallest at the fast models and 100 °C.
 6. Swing and power
 ==================
 
-The obuf bench (``doc/benches.rst``, section 4) gives the figures below,
-from ``signoff sim signoff/cml.toml obuf --corner CORNER`` on the extracted
-netlists and with ``--schematic`` on the schematics, in the working copy of
-this cell's landing. The swing is that into the outside 50 Ω, and the power
-is that of cml_obuf alone, its bias cell left out.
+The obuf bench (*Headroom, swing and bias benches*, section 4) gives the
+figures below, from ``signoff sim signoff/cml.toml obuf --corner CORNER`` on
+the extracted netlists and with ``--schematic`` on the schematics, in the
+working copy of this cell's landing. The swing is that into the outside 50
+Ω, and the power is that of cml_obuf alone, its bias cell left out.
 
 ======  ==========================  ==========================  ===============  ===============
 Corner  Swing Y / Y_N, extracted    Swing Y / Y_N, schematic    Tail current     Power
@@ -231,7 +231,7 @@ block holds 0.200 V under VCC at typ, 0.201 V at slow and 0.206 V at fast.
 7. Timing
 =========
 
-cml_obuf is characterised with the gates (``doc/characterisation.rst``).
+cml_obuf is characterised with the gates (*Characterisation*).
 Its outputs swing 0.40 V into the on-chip loads alone, which is the
 Liberty's pseudo-ground VL at VCC − 0.405 V at typ, while its inputs come
 from a gate. The inputs therefore take their own pseudo-ground VLI, which
