@@ -475,6 +475,24 @@ def _study(args):
     return 0
 
 
+def _follower(args):
+    from buildcml.study import follower
+    currents = follower.CURRENTS
+    if args.currents:
+        bad = [value for value in args.currents if not value > 0]
+        if bad:
+            raise BuildError(f"--currents must be positive, got {' '.join(f'{value:g}' for value in bad)}")
+        currents = tuple(value * 1e-3 for value in args.currents)
+    folder = Path(args.out) / "follower"
+    rows = follower.run(folder, args.corner, currents, lef_dir=args.lef)
+    text = follower.report(rows, args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"\nwritten to {folder / 'report.txt'}")
+    return 0
+
+
 def ring_options(parser, runs):
     """Options that the ring and the sweep share."""
     parser.add_argument("cell")
@@ -596,6 +614,12 @@ def main(argv=None):
                                      help="run as a signoff bench: corner, netlist and folder from SIGNOFF_* "
                                           "and figures as name = value")
         parser_of_study.set_defaults(run=_study)
+    followers = studies.add_parser("follower", help="schematic FO1 delay and power of the gates against follower current")
+    followers.add_argument("--corner", default="typ")
+    followers.add_argument("--currents", type=float, nargs="+", help="follower currents in mA (default 1.0 1.5 2.0)")
+    followers.add_argument("--lef", default="build/lef")
+    followers.add_argument("--out", default="build/study")
+    followers.set_defaults(run=_follower)
 
     args = parser.parse_args(argv)
     try:

@@ -137,6 +137,7 @@ class StageParams:
     load_resistance:         float = 200.0
     degeneration_resistance: float = 20.0
     peaking_capacitance:     float = 20e-15
+    follower_current:        float = 1.0e-3
 
     def __post_init__(self):
         for field in fields(self):
@@ -189,6 +190,15 @@ def stage_sizes(params=None):
 FOLLOWER_CURRENT = 1.0e-3
 VBE_FOLLOWER     = 0.88
 
+# kT/q at 27 C, for VBE at other follower currents
+THERMAL_VOLTAGE = 0.02585
+
+
+def follower_vbe(current=FOLLOWER_CURRENT):
+    """VBE of npn13G2 Nx=1 at a follower current, from VBE_FOLLOWER at 1.0 mA (hand formula)."""
+    require_positive("follower current", current)
+    return VBE_FOLLOWER + THERMAL_VOLTAGE * math.log(current / FOLLOWER_CURRENT)
+
 
 # A resistor under each tail collector takes up the stack's rise in VCE at
 # the hot corner, because its drop does not fall with temperature. A bleed
@@ -208,21 +218,23 @@ class FollowerSizes:
 
 def pulldown_resistance(drops, swing, current=FOLLOWER_CURRENT):
     """Resistance that draws `current` from a node `drops` VBE under the input's mid-level."""
-    require_positive("follower current", current)
-    level = VCC_NOMINAL - swing / 2 - drops * VBE_FOLLOWER
+    level = VCC_NOMINAL - swing / 2 - drops * follower_vbe(current)
     return level / current
 
 
 def follower_sizes(params=None):
     params = params or StageParams()
     swing = params.tail_current * params.load_resistance
-    width = resistor_width(RPPD, FOLLOWER_CURRENT)
+    current = params.follower_current
 
-    def size(drops, swing, device):
-        return Size(width, resistor_length(RPPD, pulldown_resistance(drops, swing), width, device))
+    def size(drops, swing, current, device):
+        width = resistor_width(RPPD, current)
+        return Size(width, resistor_length(RPPD, pulldown_resistance(drops, swing, current), width, device))
 
+    # The level diode feeds only a common-base base, so it stays at 1.0 mA
+    # whatever the followers draw.
     return FollowerSizes(
-        level2=size(1, swing, "RF2"),
-        level3=size(2, swing, "RF3"),
-        diode=size(1, 0.0, "RFD"),
+        level2=size(1, swing, current, "RF2"),
+        level3=size(2, swing, current, "RF3"),
+        diode=size(1, 0.0, FOLLOWER_CURRENT, "RFD"),
     )
