@@ -22,15 +22,40 @@ read_def $::env(DEF_IN)
 # Tracks
 # ---------------------------------------------------------------------------
 
-# The platform's lines for every layer but Metal2, whose tracks sit on the
-# cells' pin grid (0.24 + 0.48 k from the die corner).
-make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.48
-make_tracks Metal2    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48
-make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.48
-make_tracks Metal4    -x_offset 0.0  -x_pitch 0.42 -y_offset 0.0  -y_pitch 0.42
-make_tracks Metal5    -x_offset 0.0  -x_pitch 3.48 -y_offset 0.0  -y_pitch 0.48
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
+source [file join [file dirname [info script]] make_tracks.tcl]
+
+# every signal pin of every instance must sit on a Metal2 track
+set block [ord::get_db_block]
+set die [$block getDieArea]
+if {[expr {[$die xMin] % [$block micronsToDbu 0.48]}] != 0} {
+    puts "ROUTE-ERROR die corner x = [$block dbuToMicrons [$die xMin]] is not a multiple of 0.48"
+    exit 2
+}
+set grid [$block findTrackGrid [[ord::get_db_tech] findLayer Metal2]]
+set tracks [dict create]
+foreach x [$grid getGridX] {
+    dict set tracks $x 1
+}
+set checked 0
+foreach inst [$block getInsts] {
+    foreach iterm [$inst getITerms] {
+        if {[[$iterm getMTerm] getSigType] ne "SIGNAL"} {
+            continue
+        }
+        set box [$iterm getBBox]
+        set centre [expr {([$box xMin] + [$box xMax]) / 2}]
+        if {![dict exists $tracks $centre]} {
+            puts "ROUTE-ERROR [$inst getName]/[[$iterm getMTerm] getName] at x = [$block dbuToMicrons $centre] is off the Metal2 tracks"
+            exit 2
+        }
+        incr checked
+    }
+}
+if {$checked == 0} {
+    puts "ROUTE-ERROR no signal pin to check against the Metal2 tracks"
+    exit 2
+}
+puts "pins on Metal2 tracks: $checked"
 
 # ---------------------------------------------------------------------------
 # Routing

@@ -183,6 +183,7 @@ def _sim(args):
             columns = [fanout.Column("schematic", schematic, wired=False), fanout.Column("extracted", extracted, wired=True)]
             found = fanout.gate_bench(args.cell, columns, schematic, header, macro, kit.tech_lef(), run_root)
             figures = fanout.gate_ratios(args.cell, found)
+            figures.update(gate_wiring(args, extracted, macro))
         print_figures(figures)
         return 0
 
@@ -219,7 +220,31 @@ def _sim(args):
         columns.append(fanout.Column("kpex", kpex.extract(args.cell, gds, schematic, run_root / "kpex"), wired=True))
     figures = fanout.gate_bench(args.cell, columns, schematic, header, macro, kit.tech_lef(), run_root)
     print_gate_table(args.cell, corner, figures, columns)
+    if args.pex == "signoff":
+        print_wiring_table(args.cell, gate_wiring(args, extracted, macro))
     return 0
+
+
+def gate_wiring(args, extracted, macro):
+    """Stage-path wiring of every input and its internal nodes, from the extraction and the drawing."""
+    from buildcml import fanout, kit, lef, parasitics, routes
+    netlist = parasitics.read_extracted(extracted)
+    drawn = routes.read_routes(Path(args.routes) / args.cell / "routes.json")
+    figures = fanout.gate_stage_figures(args.cell, netlist, lef.read_macro(macro), kit.tech_lef())
+    figures.update(fanout.internal_node_figures(args.cell, netlist, drawn, routes.typical_resistances()))
+    return figures
+
+
+def print_wiring_table(cell, figures):
+    from buildcml import fanout
+    print(f"\n{'stage path':<26} {'wiring fF':>10} {'mismatch %':>11} {'pin-load ohm':>13}")
+    for pin in fanout.stage_nodes(cell):
+        print(f"{pin + ' from Y':<26} {figures[f'{pin}_stage_wiring_fF']:>10.3f} "
+              f"{figures[f'{pin}_pair_mismatch_pct']:>11.2f} {figures[f'{pin}_pin_load_ohm']:>13.2f}")
+    print(f"\n{'internal node':<26} {'wiring fF':>10} {'drawn ohm':>11}")
+    for pin, nodes in fanout.stage_nodes(cell).items():
+        for name in nodes:
+            print(f"{pin + ' ' + name:<26} {figures[f'node_{name}_fF']:>10.3f} {figures[f'node_{name}_ohm']:>11.2f}")
 
 
 # ---------------------------------------------------------------------------
@@ -553,6 +578,7 @@ def main(argv=None):
     sim.add_argument("--netlists", default="build/netlists")
     sim.add_argument("--lef", default="build/lef")
     sim.add_argument("--gds", default="build/gds", help="layouts for --pex klayout-pex")
+    sim.add_argument("--routes", default="build/stick", help="run folders of buildcml stick, for drawn-path resistance")
     sim.add_argument("--temp", type=float, help="ambient temperature in C, instead of the corner's")
     sim.add_argument("--vcc", type=float, help="supply in V, instead of the corner's")
     sim.add_argument("--signoff", action="store_true",

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from buildcml import kit, lef, measure, netlist, parasitics, spice
+from buildcml import kit, lef, measure, netlist, parasitics, routes, spice
 from buildcml.cells import FUNCTIONS, StageParams, function_inputs, sensitising_states, stage_sizes
 from buildcml.errors import BuildError
 
@@ -282,19 +282,25 @@ def run_all(setups, run_root, workers=None):
 
 # A row cell is loaded through the wire that joins it to the next cell.
 JOIN_LAYER = "Metal3"
+JOIN_VIA   = "Via2"
 OUTPUTS    = {"v(y)": "Y", "v(yn)": "Y_N"}
 
 
 EXCHANGED_PAIRS = (("Y", "A_N"), ("Y_N", "A"))
 
 
-def joining_wire(macro, tech_lef, pairs=parasitics.PAIRS):
-    """The longer joining wire of the two pin pairs, as a pi section."""
+def joining_wire(macro, tech_lef, pairs=parasitics.PAIRS, values=None):
+    """The longer joining wire of the two pin pairs and its two Via2, as a pi section.
+
+    Capacitance is the technology LEF's; resistance is the typical one of the
+    kit's extraction rules, as signoff's RC extraction of the cells takes it.
+    """
+    values = values or routes.typical_resistances()
     length = max(parasitics.joining_wire_length(macro, output, input) for output, input in pairs)
-    resistance = parasitics.wire_resistance_per_um(tech_lef, JOIN_LAYER) * length
+    width = parasitics.layer_values(tech_lef, JOIN_LAYER)["width"]
+    resistance = values[JOIN_LAYER] * length / width + parasitics.BRIDGE_VIAS * values[JOIN_VIA]
     capacitance = parasitics.wire_capacitance_per_um(tech_lef, JOIN_LAYER) * length
-    # A wire of no length is a short; the pi section still needs a resistor.
-    return Wire(max(resistance, 1e-3), capacitance)
+    return Wire(resistance, capacitance)
 
 
 def delay_figures(prefix, result):
@@ -425,6 +431,58 @@ def gate_bench(cell, columns, schematic, header, macro_path, tech_lef, run_root,
                 prefix = f"{pin}_fo{fanout}_{column.label}"
                 figures.update(delay_figures(prefix, result))
                 figures.update(output_figures(prefix, result))
+    return figures
+
+
+# Internal nodes on the stage path of each input: follower and shift-diode
+# outputs, and the common nodes between levels that its current passes.
+STAGE_NODES = {
+    "cml_and2":  {"A":  ("t1",),
+                  "B":  ("b2", "b2n", "t1", "c1")},
+    "cml_aoi21": {"B":  ("t1",),
+                  "A1": ("a1s", "a1sn", "t2", "t1", "c1"),
+                  "A2": ("fa2", "fa2n", "a2s", "a2sn", "t3", "t2", "c2", "t1", "c1")},
+}
+
+
+def stage_nodes(cell):
+    try:
+        table = STAGE_NODES[cell]
+    except KeyError:
+        raise BuildError(f"{cell}: no internal stage-path nodes are listed") from None
+    if sorted(table) != sorted(function_inputs(cell)):
+        raise BuildError(f"{cell}: stage-path nodes are listed for {' '.join(sorted(table))}, "
+                         f"inputs are {' '.join(sorted(function_inputs(cell)))}")
+    return table
+
+
+def internal_node_figures(cell, extracted, drawn, values):
+    """Extracted capacitance and drawn-path resistance of each internal stage-path node, worst per input."""
+    figures = {}
+    worst = None
+    for pin, nodes in stage_nodes(cell).items():
+        pin_worst = None
+        for name in nodes:
+            farads = parasitics.wiring_capacitance(extracted, name)
+            ohms, start, end = routes.node_resistance(drawn, name, values)
+            figures[f"node_{name}_fF"] = farads * 1e15
+            figures[f"node_{name}_ohm"] = ohms
+            pin_worst = ohms if pin_worst is None else max(pin_worst, ohms)
+        figures[f"{pin}_int_node_r_ohm"] = pin_worst
+        worst = pin_worst if worst is None else max(worst, pin_worst)
+    figures["int_node_r_ohm"] = worst
+    return figures
+
+
+def gate_stage_figures(cell, extracted, macro, tech_lef):
+    """Wiring figures of each input's stage path, and the worst over the inputs."""
+    figures = {}
+    for pin in function_inputs(cell):
+        found = parasitics.stage_figures(extracted, extracted, macro, tech_lef, (("Y", pin), ("Y_N", f"{pin}_N")))
+        for name in ("stage_wiring_fF", "pair_mismatch_pct", "pin_load_ohm", "join_um"):
+            figures[f"{pin}_{name}"] = found[name]
+            figures[name] = max(figures.get(name, found[name]), found[name])
+        figures["re_series_ohm"] = found["re_series_ohm"]
     return figures
 
 

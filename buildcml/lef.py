@@ -278,6 +278,33 @@ def read_macro(path):
 
 
 # ---------------------------------------------------------------------------
+# Pin grid
+# ---------------------------------------------------------------------------
+
+# half a database unit
+GRID_SLACK = 0.0005
+
+
+def track_faults(macro, offset=frame.PIN_OFFSET, pitch=frame.PIN_GRID):
+    """Signal pins whose Metal2 centre lies off the block's Metal2 tracks, x = offset + k pitch."""
+    faults = []
+    for pin, shapes in sorted(macro.pins.items()):
+        if pin in SUPPLIES:
+            continue
+        rectangles = [shape for shape in shapes if shape[0] == "Metal2"]
+        if not rectangles:
+            faults.append(f"{macro.name}/{pin} has no Metal2 shape")
+            continue
+        for _, x1, _, x2, _ in rectangles:
+            centre = (x1 + x2) / 2
+            nearest = offset + round((centre - offset) / pitch) * pitch
+            if abs(centre - nearest) > GRID_SLACK:
+                faults.append(f"{macro.name}/{pin} at x = {centre:.3f} is {centre - nearest:+.3f} off the track "
+                              f"at {nearest:.3f}")
+    return faults
+
+
+# ---------------------------------------------------------------------------
 # Blocks
 # ---------------------------------------------------------------------------
 

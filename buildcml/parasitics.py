@@ -333,11 +333,18 @@ def pin_centre(macro, pin):
     return (x1 + x2) / 2, (y1 + y2) / 2
 
 
+# A pin lies 0.24 um or more inside its cell, so an output never meets an
+# input at the shared edge. The joining wire is a Metal3 bridge with a Via2
+# onto each pin, at least one Metal2 pitch long.
+LEAST_BRIDGE = 0.48
+BRIDGE_VIAS  = 2
+
+
 def joining_wire_length(macro, output, input):
-    """Manhattan length in um from an output pin to the input pin of the right-hand neighbour."""
+    """Metal3 length in um from an output pin to the input pin of the right-hand neighbour."""
     out_x, out_y = pin_centre(macro, output)
     in_x, in_y = pin_centre(macro, input)
-    return abs(in_x + macro.size[0] - out_x) + abs(in_y - out_y)
+    return max(LEAST_BRIDGE, abs(in_x + macro.size[0] - out_x) + abs(in_y - out_y))
 
 
 def layer_values(tech_lef, layer):

@@ -140,7 +140,9 @@ Input track            x = 0.72      first track inside the 0.155 keep-out
 Output track           x = W − 0.72  W is the cell width
 True pin row           y = 14.50     A, B, Y
 Complement pin row     y = 5.81      A_N, B_N, Y_N
-Joining wire           1.44          output pin to the next cell's input
+Joining wire           1.44          output pin to the next cell's input,
+                                     a Metal3 bridge with a Via2 onto each
+                                     pin, never under 0.48
 =====================  ============  ======================================
 
 A via onto a pin uses a 0.29 wide pad, so that a pad on one track keeps 0.235
@@ -162,6 +164,32 @@ resistors keep the kit's spacings to the devices: an rppd SalBlock 0.90 from
 any TRANS and every EXTBlock 0.31 from pSD. An rppd SalBlock keeps 0.21 from
 a side edge (half of Sal.b), which the 0.155 keep-out of section 8 does not
 cover, so that a resistor in a flipped neighbour never comes closer.
+
+7b. Block tracks
+================
+
+A block of this library reads ``block/make_tracks.tcl`` in place of the
+platform's track file, because ``make_tracks`` adds to a layer's grid rather
+than replacing it. The file keeps the platform's lines for every layer but
+Metal2, whose tracks are made at x offset 0.24 and pitch 0.48, so that every
+signal pin sits on a track. Track offsets count from the die corner while
+rows snap to site multiples, so the die's lower-left corner sits at a
+multiple of 0.48. ``block/route.tcl`` checks both after the tracks are made
+and stops on a die corner off the 0.48 grid or a signal pin off the Metal2
+tracks. ``tests/test_lef.py`` holds every signal pin of every committed LEF
+on that grid.
+
+=========  ==========  ==========  ======================================
+Layer      x offset    x pitch     Source
+=========  ==========  ==========  ======================================
+Metal1     0.00        0.48        platform
+Metal2     0.24        0.48        pin grid of this library
+Metal3     0.00        0.48        platform
+Metal4     0.00        0.42        platform
+Metal5     0.00        3.48        platform
+TopMetal1  1.46        2.28        platform
+TopMetal2  2.00        4.00        platform
+=========  ==========  ==========  ======================================
 
 8. Keep-outs
 ============

@@ -31,10 +31,14 @@ Exchanged joint        a third extracted FO1 run joins every cell Y to A_N
 Input edge             300 mV from VCC, 10 ps ramps, true input rises at
                        60 ps and falls at 200 ps, run to 340 ps
 Time step              0.05 ps, one ngspice thread a run
-Joining wire           Metal3 of the technology LEF (0.20 µm, 0.103 Ω/sq,
-                       CPERSQDIST and EDGECAPACITANCE), as one pi section,
-                       as long as the Manhattan distance between the centres
-                       of the output pin and of the next cell's input pin
+Joining wire           a Metal3 bridge with a Via2 onto each pin, as one pi
+                       section, as long as the Manhattan distance between
+                       the centres of the output pin and of the next cell's
+                       input pin and never under 0.48 µm; its capacitance
+                       is the technology LEF's for a 0.20 µm wire
+                       (CPERSQDIST and EDGECAPACITANCE), its resistance the
+                       typical one of the kit's Magic extraction rules
+                       (0.088 Ω/sq on Metal3, 9 Ω for each Via2 cut)
 Loads                  FO1 one copy, FO2 two copies, each behind its own
                        joining wire
 =====================  =====================================================
@@ -162,8 +166,52 @@ comes from wiring capacitance on that path.
 signoff runs the gate bench as the ``stage_and2`` and ``stage_aoi21``
 benches at typ (``buildcml sim CELL --signoff``), and holds the worst FO1
 delay ratio over the inputs of each gate to the budget of 1.25 in the rows
-delay_ratio_and2 and delay_ratio_aoi21. Both miss (1.534 and 1.750) and
-stand in ``signoff/pending`` until the two layouts are redrawn.
+delay_ratio_and2 and delay_ratio_aoi21.
+
+4a. Stage-path wiring of the gates
+==================================
+
+For every input the gate bench prints the wiring figures of section 3 for
+the joint from Y and Y_N to that input's pair (stage_wiring_fF,
+pair_mismatch_pct, pin_load_ohm, prefixed with the input), and the worst
+over the inputs without a prefix, which the stretch rows stage_wiring_and2,
+pair_mismatch_and2, pin_load_and2 and their cml_aoi21 twins judge at typ.
+
+The stage path of a lower-level input also runs through internal nodes of
+the cell, listed in the table below: follower outputs, shift-diode outputs
+and the common nodes between levels that its current passes. For each node
+the bench prints the wiring capacitance of the extraction (coupling counted
+once) as ``node_NAME_fF`` and the drawn wiring resistance as
+``node_NAME_ohm``.
+
+=========  =====  ================================================
+Cell       Input  Internal nodes on its stage path
+=========  =====  ================================================
+cml_and2   A      t1
+cml_and2   B      b2, b2n, t1, c1
+cml_aoi21  B      t1
+cml_aoi21  A1     a1s, a1sn, t2, t1, c1
+cml_aoi21  A2     fa2, fa2n, a2s, a2sn, t3, t2, c2, t1, c1
+=========  =====  ================================================
+
+Every one of these nodes touches an npn13G2, to which signoff's extraction
+gives no resistance, so the resistance is taken from the drawing. The stick
+drawer writes the centre line, layer and width of every wire, the cut count
+of every via level and the box of every device terminal into
+``build/stick/CELL/routes.json``. ``buildcml/routes.py`` splits each wire
+where another wire, a via or a terminal lands on it, gives each piece its
+layer's sheet resistance over its width and each via level one cut's
+resistance over its cut count, and solves the network. The values are the
+typical ones of the kit's Magic extraction rules, which signoff's RC
+extraction applies (0.110 Ω/sq on Metal1, 0.088 Ω/sq on Metal2 to Metal5,
+9 Ω for a Via1 to Via4 cut). The technology LEF gives the high corner
+(0.135 Ω/sq, 0.103 Ω/sq and 20 Ω). A device terminal counts as ideal
+metal. A node's figure is the largest resistance between two of its device
+terminals. The worst per input is ``INPUT_int_node_r_ohm``, the worst of the
+cell ``int_node_r_ohm``, which the stretch rows int_node_r_and2 and
+int_node_r_aoi21 hold to 10 Ω at typ. ``tests/test_routes.py`` checks the
+solver against a hand calculation (10 µm of Metal2 at 0.5 µm and a
+two-cut Via1, 1.76 Ω + 4.5 Ω).
 
 5. klayout-pex comparison
 =========================

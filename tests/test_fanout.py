@@ -92,14 +92,24 @@ def test_mean_power_refuses_a_source_that_takes_power():
         fanout.mean_power(table)
 
 
-def test_joining_wire_is_metal3_from_the_lef():
+TYPICAL = {"Metal3": 0.088, "Via2": 9.0}
+
+
+def test_joining_wire_is_metal3_with_two_via2():
     # The fixture is 10 um wide with Y_N at (8.9, 14) and A_N at (1.1, 10), so
-    # the longer wire runs 10 - 8.9 + 1.1 + 4 = 6.2 um. Metal3 is
-    # 0.103 ohm/sq at 0.20 um and 0.2 * 1.2e-5 + 2 * 4.48e-5 pF/um.
+    # the longer wire runs 10 - 8.9 + 1.1 + 4 = 6.2 um. Metal3 is 0.20 um wide
+    # and 0.2 * 1.2e-5 + 2 * 4.48e-5 pF/um in the LEF; at the typical
+    # 0.088 ohm/sq and 9 ohm a Via2 cut it is 0.44 ohm/um and 18 ohm of cuts.
+    macro = lef.read_macro(CASES / "parasitics_stage.lef")
+    wire = fanout.joining_wire(macro, CASES / "parasitics_tech.lef", values=TYPICAL)
+    assert wire.resistance == pytest.approx(0.44 * 6.2 + 18.0)
+    assert wire.capacitance == pytest.approx(9.2e-17 * 6.2)
+
+
+def test_joining_wire_takes_the_kit_values_by_default():
     macro = lef.read_macro(CASES / "parasitics_stage.lef")
     wire = fanout.joining_wire(macro, CASES / "parasitics_tech.lef")
-    assert wire.resistance == pytest.approx(0.515 * 6.2)
-    assert wire.capacitance == pytest.approx(9.2e-17 * 6.2)
+    assert wire.resistance == pytest.approx(0.44 * 6.2 + 18.0)
 
 
 def delays(**single):
@@ -422,3 +432,57 @@ def test_gate_ratio_with_a_missing_figure_fails():
     del figures["B_fo2_schematic_ps"]
     with pytest.raises(BuildError, match="B_fo2_schematic_ps"):
         fanout.gate_ratios("cml_and2", figures)
+
+
+# ---------------------------------------------------------------------------
+# Internal stage-path nodes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(fanout.STAGE_NODES))
+def test_stage_nodes_are_nets_of_the_schematic(cell):
+    from buildcml.cells import SCHEMATICS
+    nets = {net for device in SCHEMATICS[cell]().devices for net in device.nets}
+    for pin, nodes in fanout.stage_nodes(cell).items():
+        assert nodes, pin
+        for name in nodes:
+            assert name in nets, f"{cell} {pin}: {name}"
+            assert name not in ("VCC", "VEE", "VB")
+
+
+def test_stage_nodes_refuse_an_unlisted_cell():
+    with pytest.raises(BuildError, match="no internal stage-path nodes"):
+        fanout.stage_nodes("cml_buf_x1")
+
+
+def test_stage_nodes_refuse_a_table_that_misses_an_input(monkeypatch):
+    monkeypatch.setitem(fanout.STAGE_NODES, "cml_and2", {"A": ("t1",)})
+    with pytest.raises(BuildError, match="inputs are A B"):
+        fanout.stage_nodes("cml_and2")
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 11.0), (11.0, 4.0)])
+def test_internal_node_worst_is_picked_in_both_orders(monkeypatch, first, second):
+    ohms = {"t1": first, "b2": second, "b2n": 2.0, "c1": 3.0}
+    monkeypatch.setattr(fanout.parasitics, "wiring_capacitance", lambda netlist, name: 1e-15)
+    monkeypatch.setattr(fanout.routes, "node_resistance", lambda drawn, name, values: (ohms[name], "a", "b"))
+    figures = fanout.internal_node_figures("cml_and2", None, None, None)
+    assert figures["A_int_node_r_ohm"] == first
+    assert figures["B_int_node_r_ohm"] == max(first, second)
+    assert figures["int_node_r_ohm"] == max(first, second)
+    assert figures["node_c1_fF"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(7.0, 4.5), (4.5, 7.0)])
+def test_gate_stage_wiring_worst_is_picked_in_both_orders(monkeypatch, first, second):
+    wiring = {"A": first, "B": second}
+
+    def stage_figures(output_cell, input_cell, macro, tech_lef, pairs):
+        pin = pairs[0][1]
+        return {"stage_wiring_fF": wiring[pin], "pair_mismatch_pct": 10 * wiring[pin], "pin_load_ohm": 7.9,
+                "join_um": 1.44, "re_series_ohm": 9.1}
+
+    monkeypatch.setattr(fanout.parasitics, "stage_figures", stage_figures)
+    figures = fanout.gate_stage_figures("cml_and2", None, None, None)
+    assert figures["stage_wiring_fF"] == max(first, second)
+    assert figures["pair_mismatch_pct"] == 10 * max(first, second)
+    assert figures["A_stage_wiring_fF"] == first and figures["B_stage_wiring_fF"] == second

@@ -103,3 +103,73 @@ def test_netlist_without_subckt_fails(tmp_path):
     garbled.write_text("* nothing here\nR1 a b 1k\n")
     with pytest.raises(BuildError, match="cml_tap.spice: unexpected statement: R1 a b 1k"):
         lef.write_cell(gds, "cml_tap", garbled, tmp_path / "out.lef")
+
+
+# ---------------------------------------------------------------------------
+# Pins on the block's Metal2 tracks
+# ---------------------------------------------------------------------------
+
+COMMITTED = sorted(path for path in (Path(__file__).resolve().parents[1] / "lef").glob("*.lef")
+                   if path.name != "cml_site.lef")
+
+
+def test_every_committed_lef_is_read():
+    names = {path.stem for path in COMMITTED}
+    assert {"cml_buf_x1", "cml_and2", "cml_aoi21", "cml_obuf", "cml_ring17"} <= names
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)
+def test_committed_signal_pins_sit_on_the_metal2_tracks(path):
+    assert lef.track_faults(lef.read_macro(path)) == []
+
+
+def moved_pin(tmp_path, shift, pin="A"):
+    source = Path(__file__).resolve().parents[1] / "lef" / "cml_buf_x1.lef"
+    lines, inside = [], None
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            inside = words[1]
+        if inside == pin and words[:1] == ["RECT"]:
+            x1, y1, x2, y2 = (float(value) for value in words[1:5])
+            line = f"        RECT {x1 + shift:.3f} {y1:.3f} {x2 + shift:.3f} {y2:.3f} ;"
+        if words[:1] == ["END"] and words[1:] == [inside]:
+            inside = None
+        lines.append(line)
+    path = tmp_path / "cml_buf_x1.lef"
+    path.write_text("\n".join(lines) + "\n")
+    return lef.read_macro(path)
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_a_pin_just_off_its_track_fails(tmp_path, shift):
+    faults = lef.track_faults(moved_pin(tmp_path, shift))
+    assert len(faults) == 1 and "cml_buf_x1/A" in faults[0]
+
+
+def test_a_pin_moved_by_a_whole_pitch_stays_on_a_track(tmp_path):
+    assert lef.track_faults(moved_pin(tmp_path, 0.48)) == []
+
+
+def test_a_signal_pin_without_metal2_fails(tmp_path):
+    source = Path(__file__).resolve().parents[1] / "lef" / "cml_buf_x1.lef"
+    path = tmp_path / "cml_buf_x1.lef"
+    text = source.read_text()
+    start = text.index("  PIN A\n")
+    end = text.index("  END A\n")
+    path.write_text(text[:start] + text[start:end].replace("LAYER Metal2 ;", "LAYER Metal3 ;") + text[end:])
+    faults = lef.track_faults(lef.read_macro(path))
+    assert faults == ["cml_buf_x1/A has no Metal2 shape"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no such file"),
+    ("MACRO cml_buf_x1\n  SIZE 18.24 BY\n", "garbled SIZE"),
+    ("MACRO cml_buf_x1\n  SIZE 18.24 BY 18.9 ;\n", "no END"),
+])
+def test_a_missing_or_garbled_lef_fails(tmp_path, text, words):
+    path = tmp_path / "cml_buf_x1.lef"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BuildError, match=words):
+        lef.track_faults(lef.read_macro(path))

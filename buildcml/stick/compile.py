@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 DRAWER = Path(__file__).resolve().parent / "draw.py"
 TIME_LIMIT = 600
 
+# centre lines, cut counts and terminals as drawn, for the drawn-path resistance
+ROUTES = "routes.json"
+
 
 def klayout_path():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -39,7 +42,7 @@ def build(path, out_dir="build/gds", run_root="build/stick"):
     if shutil.which("klayout") is None:
         raise StickError("klayout is not on PATH")
     command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"spec={spec_path.resolve()}",
-               "-rd", f"out={drawn.resolve()}", "-r", str(DRAWER)]
+               "-rd", f"out={drawn.resolve()}", "-rd", f"routes={(run_dir / ROUTES).resolve()}", "-r", str(DRAWER)]
     try:
         result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
@@ -49,7 +52,7 @@ def build(path, out_dir="build/gds", run_root="build/stick"):
     for line in result.stdout.splitlines():
         if line.startswith("STICK-ERROR "):
             raise StickError(line[len("STICK-ERROR "):])
-    if result.returncode != 0 or not drawn.exists() or "ERROR" in result.stderr:
+    if result.returncode != 0 or not drawn.exists() or not (run_dir / ROUTES).exists() or "ERROR" in result.stderr:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
         raise StickError(f"{path}: klayout failed (exit {result.returncode}):\n{tail}")
 

@@ -2,7 +2,7 @@
 # draw.py                     stick drawer for klayout -zz
 # ---------------------------------------------------------------------------
 
-# Run as: klayout -zz -r draw.py -rd root=REPO -rd spec=SPEC.json -rd out=OUT.gds
+# Run as: klayout -zz -r draw.py -rd root=REPO -rd spec=SPEC.json -rd out=OUT.gds -rd routes=ROUTES.json
 # The result is written to OUT.gds only when every check here passes; a fault
 # is printed as "STICK-ERROR file:line: message" and klayout exits 3.
 
@@ -45,6 +45,7 @@ class Drawer:
         self.shapes = []        # (layer, net, line, DBox)
         self.terminals = {}     # device -> terminal -> (layer, DBox)
         self.internal = []      # (layer, device, DBox)
+        self.routes = {"cell": spec["cell"], "terminals": [], "wires": [], "stacks": []}
         self.width = spec["width"]
         self.height = spec["height"]
 
@@ -127,6 +128,9 @@ class Drawer:
             placed = local.transformed(trans)
             self.terminals[name][terminal] = (layer, placed)
             self.shapes.append((layer, device["nets"][terminal], device["line"], placed))
+            self.routes["terminals"].append({"device": name, "terminal": terminal, "net": device["nets"][terminal],
+                                             "layer": layer,
+                                             "box": [placed.left, placed.bottom, placed.right, placed.top]})
 
         # any other metal of the PCell belongs to a terminal it touches, else it is inner metal
         for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
@@ -208,6 +212,7 @@ class Drawer:
     def stack_at(self, net, line, lower, upper, x, y, cols=1, rows=1, milliamps=0.0):
         low, high = sorted((STACK.index(lower), STACK.index(upper)))
         pads = {}
+        levels = []
         for index in range(low, high):
             below_layer, above_layer = STACK[index], STACK[index + 1]
             cut = [c for c, (_, b, a) in CUTS.items() if b == below_layer and a == above_layer][0]
@@ -221,6 +226,7 @@ class Drawer:
                 self.fail(line, f"{cut} of {net} has {level_cols * level_rows} cuts for {milliamps} mA, "
                                 f"needs {self.cuts_needed(milliamps, cut)}")
             x1, y1, x2, y2 = self.cut_array(cut, net, line, x, y, level_cols, level_rows)
+            levels.append({"cut": cut, "lower": below_layer, "upper": above_layer, "cuts": level_cols * level_rows})
             for layer, grow in ((below_layer, enclose_below), (above_layer, enclose_above)):
                 pad = box(x1 - grow, y1 - grow, x2 + grow, y2 + grow)
                 pads[layer] = pads[layer] + pad if layer in pads else pad
@@ -239,6 +245,7 @@ class Drawer:
                 pad = box(pad.left, pad.center().y - height / 2, pad.right, pad.center().y + height / 2)
             pad = box(frame.snap(pad.left), frame.snap(pad.bottom), frame.snap(pad.right), frame.snap(pad.top))
             self.add(layer, net, line, pad)
+        self.routes["stacks"].append({"net": net, "line": line, "x": x, "y": y, "levels": levels})
 
     # -----------------------------------------------------------------------
     # Frame
@@ -310,6 +317,8 @@ class Drawer:
                 self.stack_at(net, line, terminal_layer, layer, x, y, cols, rows, milliamps)
             points.append((x, y))
             previous = (x, y)
+        self.routes["wires"].append({"net": net, "line": line, "layer": layer, "width": width,
+                                     "points": [list(point) for point in points]})
 
         # ends are flush with the end points; bends are filled by half a width
         last = len(points) - 2
@@ -401,6 +410,10 @@ class Drawer:
         options.write_context_info = False
         self.layout.write(path, options)
 
+    def write_routes(self, path):
+        with open(path, "w") as handle:
+            json.dump(self.routes, handle, indent=1, sort_keys=True)
+
 
 def main():
     with open(spec) as handle:  # noqa: F821 (set by -rd)
@@ -412,6 +425,7 @@ def main():
         print(f"STICK-ERROR {error}")
         sys.exit(3)
     drawer.write(out)  # noqa: F821 (set by -rd)
+    drawer.write_routes(routes)  # noqa: F821 (set by -rd)
 
 
 main()

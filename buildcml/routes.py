@@ -1,0 +1,382 @@
+# ---------------------------------------------------------------------------
+# routes.py                   drawn-path resistance of internal nodes
+# ---------------------------------------------------------------------------
+
+# signoff's extraction gives no resistance to a wire that touches an
+# npn13G2, so the resistance of such a node is taken from the drawing: each
+# wire's centre line at its layer's sheet resistance over its width, and each
+# via level at one cut's resistance over its cut count, both from the
+# technology LEF. A device terminal is taken as ideal metal.
+
+import itertools
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from buildcml import kit
+from buildcml.errors import BuildError
+
+TOLERANCE = 0.001
+
+
+# ---------------------------------------------------------------------------
+# Resistance values
+# ---------------------------------------------------------------------------
+
+# The kit's Magic extraction rules give a typical variant, which signoff's
+# RC extraction applies, beside high and low corners. The technology LEF's
+# 20 ohm a Via1 cut is the high corner's; the typical cut is 9 ohm.
+MAGIC_NAMES = {
+    "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
+    "metal6": "TopMetal1", "metal7": "TopMetal2",
+    "via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4", "via5": "TopVia1", "via6": "TopVia2",
+}
+
+
+def extraction_rules():
+    return kit.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+
+
+def typical_resistances(path=None):
+    """Sheet resistance (ohm a square) of each metal and resistance (ohm a cut) of each via, typical variant."""
+    source = Path(path) if path else extraction_rules()
+    if not source.is_file():
+        raise BuildError(f"{source}: no Magic extraction rules")
+
+    blocks, current = [], None
+    for number, line in enumerate(source.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if words[:1] == ["variants"]:
+            current = [] if len(words) == 2 and words[1].split(",")[0] == "()" else None
+            if current is not None:
+                blocks.append((number, current))
+            continue
+        if words[:1] in (["end"], ["style"]):
+            current = None
+        if current is not None and words[:1] in (["resist"], ["contact"]):
+            current.append((number, words))
+
+    found = {}
+    for _, lines in blocks:
+        for number, words in lines:
+            name = words[1].split("/")[-1] if words[0] == "resist" else words[1]
+            if name not in MAGIC_NAMES:
+                continue
+            try:
+                if len(words) not in (3, 4):
+                    raise ValueError
+                value = float(words[2]) / 1000
+            except ValueError:
+                raise BuildError(f"{source}:{number}: garbled line '{' '.join(words)}'") from None
+            if not math.isfinite(value) or value <= 0:
+                raise BuildError(f"{source}:{number}: {name} {words[2]} is not a positive value")
+            layer = MAGIC_NAMES[name]
+            if layer in found:
+                raise BuildError(f"{source}:{number}: {name} given twice in the typical variant")
+            found[layer] = value
+    missing = [layer for layer in MAGIC_NAMES.values() if layer not in found]
+    if missing:
+        raise BuildError(f"{source}: the typical variant gives no value for {', '.join(missing)}")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Drawn routes
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Terminal:
+    device:   str
+    terminal: str
+    net:      str
+    layer:    str
+    box:      tuple
+
+
+@dataclass(frozen=True)
+class Wire:
+    net:    str
+    layer:  str
+    width:  float
+    points: tuple
+
+
+@dataclass(frozen=True)
+class Level:
+    cut:   str
+    lower: str
+    upper: str
+    cuts:  int
+
+
+@dataclass(frozen=True)
+class Stack:
+    net:    str
+    x:      float
+    y:      float
+    levels: tuple
+
+
+@dataclass(frozen=True)
+class Routes:
+    path:      str
+    cell:      str
+    terminals: tuple
+    wires:     tuple
+    stacks:    tuple
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} {value!r} is not a number")
+    return float(value)
+
+
+def read_routes(path):
+    """The routes.json that the stick drawer writes beside a cell's GDS."""
+    source = Path(path)
+    if not source.is_file():
+        raise BuildError(f"{path}: no drawn routes; run buildcml stick first")
+    try:
+        data = json.loads(source.read_text())
+        terminals = tuple(
+            Terminal(str(item["device"]), str(item["terminal"]), str(item["net"]), str(item["layer"]),
+                     tuple(finite(value, "terminal box") for value in item["box"]))
+            for item in data["terminals"])
+        wires = tuple(
+            Wire(str(item["net"]), str(item["layer"]), finite(item["width"], "wire width"),
+                 tuple((finite(x, "x"), finite(y, "y")) for x, y in item["points"]))
+            for item in data["wires"])
+        stacks = tuple(
+            Stack(str(item["net"]), finite(item["x"], "stack x"), finite(item["y"], "stack y"),
+                  tuple(Level(str(level["cut"]), str(level["lower"]), str(level["upper"]), int(level["cuts"]))
+                        for level in item["levels"]))
+            for item in data["stacks"])
+        cell = str(data["cell"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BuildError(f"{path}: garbled routes ({type(error).__name__}: {error})") from None
+    for terminal in terminals:
+        if len(terminal.box) != 4 or terminal.box[0] > terminal.box[2] or terminal.box[1] > terminal.box[3]:
+            raise BuildError(f"{path}: {terminal.device}.{terminal.terminal} has a garbled box {terminal.box}")
+    for wire in wires:
+        if wire.width <= 0 or len(wire.points) < 2:
+            raise BuildError(f"{path}: a {wire.layer} wire of {wire.net} needs a positive width and two points")
+    for stack in stacks:
+        if not stack.levels or any(level.cuts < 1 for level in stack.levels):
+            raise BuildError(f"{path}: a stack of {stack.net} at ({stack.x}, {stack.y}) has no cut")
+    return Routes(str(path), cell, terminals, wires, stacks)
+
+
+# ---------------------------------------------------------------------------
+# Network
+# ---------------------------------------------------------------------------
+
+class Joins:
+    """Union-find over nodes joined with no resistance."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+def on_segment(point, start, end, reach):
+    """Distance along the segment from start when point lies within reach of it, else None."""
+    (px, py), (x1, y1), (x2, y2) = point, start, end
+    if abs(y1 - y2) < TOLERANCE:
+        low, high = sorted((x1, x2))
+        if low - reach <= px <= high + reach and abs(py - y1) <= reach:
+            return min(max(px, low), high) - low if x1 <= x2 else high - min(max(px, low), high)
+        return None
+    low, high = sorted((y1, y2))
+    if low - reach <= py <= high + reach and abs(px - x1) <= reach:
+        return min(max(py, low), high) - low if y1 <= y2 else high - min(max(py, low), high)
+    return None
+
+
+def inside(point, box, reach=TOLERANCE):
+    x, y = point
+    return box[0] - reach <= x <= box[2] + reach and box[1] - reach <= y <= box[3] + reach
+
+
+def overlaps(first, second, reach=TOLERANCE):
+    return (first[0] <= second[2] + reach and second[0] <= first[2] + reach
+            and first[1] <= second[3] + reach and second[1] <= first[3] + reach)
+
+
+def closest(point, start, end):
+    """The point of a horizontal or vertical segment nearest to point."""
+    if abs(start[1] - end[1]) < TOLERANCE:
+        low, high = sorted((start[0], end[0]))
+        return (min(max(point[0], low), high), start[1])
+    low, high = sorted((start[1], end[1]))
+    return (start[0], min(max(point[1], low), high))
+
+
+def cross(start, end, other_start, other_end):
+    """Where a horizontal and a vertical segment cross, else None."""
+    flat = abs(start[1] - end[1]) < TOLERANCE
+    other_flat = abs(other_start[1] - other_end[1]) < TOLERANCE
+    if flat == other_flat:
+        return None
+    (level_start, level_end), (upright_start, upright_end) = ((start, end), (other_start, other_end)) if flat \
+        else ((other_start, other_end), (start, end))
+    x, y = upright_start[0], level_start[1]
+    low_x, high_x = sorted((level_start[0], level_end[0]))
+    low_y, high_y = sorted((upright_start[1], upright_end[1]))
+    if low_x - TOLERANCE <= x <= high_x + TOLERANCE and low_y - TOLERANCE <= y <= high_y + TOLERANCE:
+        return (x, y)
+    return None
+
+
+def network(routes, net, values):
+    """Resistors of one net as (node, node, ohm), and its terminal nodes."""
+    wires = [wire for wire in routes.wires if wire.net == net]
+    stacks = [stack for stack in routes.stacks if stack.net == net]
+    terminals = [terminal for terminal in routes.terminals if terminal.net == net]
+    if not terminals:
+        raise BuildError(f"{routes.path}: no device terminal on {net}")
+
+    # every point where something lands on a layer
+    points = {}
+    for wire in wires:
+        points.setdefault(wire.layer, set()).update(wire.points)
+    for stack in stacks:
+        for level in stack.levels:
+            for layer in (level.lower, level.upper):
+                points.setdefault(layer, set()).add((stack.x, stack.y))
+
+    # a wire that passes over a terminal lands on it, and so do two wires
+    # of one layer that cross
+    landings = []
+    for wire in wires:
+        for start, end in zip(wire.points, wire.points[1:]):
+            half = wire.width / 2
+            rectangle = (min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                         max(start[0], end[0]) + half, max(start[1], end[1]) + half)
+            for terminal in terminals:
+                if terminal.layer == wire.layer and overlaps(rectangle, terminal.box):
+                    centre = ((terminal.box[0] + terminal.box[2]) / 2, (terminal.box[1] + terminal.box[3]) / 2)
+                    point = closest(centre, start, end)
+                    points[wire.layer].add(point)
+                    landings.append((terminal, (wire.layer, point)))
+            for other in wires:
+                if other.layer != wire.layer or other is wire:
+                    continue
+                for other_start, other_end in zip(other.points, other.points[1:]):
+                    crossing = cross(start, end, other_start, other_end)
+                    if crossing is not None:
+                        points[wire.layer].add(crossing)
+
+    joins = Joins()
+    resistors = []
+
+    def sheet(layer):
+        if layer not in values:
+            raise BuildError(f"{routes.path}: no sheet resistance for {layer}")
+        return values[layer]
+
+    # wires, split at every point that lands on them
+    for wire in wires:
+        for start, end in zip(wire.points, wire.points[1:]):
+            length = abs(end[0] - start[0]) + abs(end[1] - start[1])
+            stops = []
+            for point in points[wire.layer]:
+                along = on_segment(point, start, end, wire.width / 2)
+                if along is not None:
+                    stops.append((along, point))
+            stops.sort()
+            for (first, point_a), (second, point_b) in zip(stops, stops[1:]):
+                gap = second - first
+                if gap < TOLERANCE:
+                    joins.join((wire.layer, point_a), (wire.layer, point_b))
+                else:
+                    resistors.append(((wire.layer, point_a), (wire.layer, point_b), sheet(wire.layer) * gap / wire.width))
+            if length < TOLERANCE:
+                joins.join((wire.layer, start), (wire.layer, end))
+
+    # via levels
+    for stack in stacks:
+        for level in stack.levels:
+            ohms = sheet(level.cut) / level.cuts
+            resistors.append(((level.lower, (stack.x, stack.y)), (level.upper, (stack.x, stack.y)), ohms))
+
+    # terminals are ideal metal under whatever lands on them
+    ends = []
+    for terminal in terminals:
+        node = ("terminal", terminal.device, terminal.terminal)
+        joins.find(node)
+        for point in points.get(terminal.layer, ()):
+            if inside(point, terminal.box):
+                joins.join(node, (terminal.layer, point))
+        for other in terminals:
+            if other.layer == terminal.layer and overlaps(other.box, terminal.box):
+                joins.join(node, ("terminal", other.device, other.terminal))
+        ends.append(node)
+    for terminal, point in landings:
+        joins.join(("terminal", terminal.device, terminal.terminal), point)
+
+    merged = [(joins.find(a), joins.find(b), ohms) for a, b, ohms in resistors]
+    return [resistor for resistor in merged if resistor[0] != resistor[1]], [joins.find(end) for end in ends], ends
+
+
+def effective_resistance(resistors, node_a, node_b, where):
+    if node_a == node_b:
+        return 0.0
+    neighbours = {}
+    for a, b, _ in resistors:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    reached, frontier = {node_a}, [node_a]
+    while frontier:
+        for neighbour in neighbours.get(frontier.pop(), ()):
+            if neighbour not in reached:
+                reached.add(neighbour)
+                frontier.append(neighbour)
+    if node_b not in reached:
+        raise BuildError(f"{where}: not joined by the drawn wiring")
+
+    order = sorted(reached - {node_b}, key=repr)
+    index = {node: position for position, node in enumerate(order)}
+    matrix = np.zeros((len(order), len(order)))
+    for a, b, ohms in resistors:
+        if a not in reached:
+            continue
+        conductance = 1.0 / ohms
+        for this, that in ((index.get(a), index.get(b)), (index.get(b), index.get(a))):
+            if this is not None:
+                matrix[this, this] += conductance
+                if that is not None:
+                    matrix[this, that] -= conductance
+    current = np.zeros(len(order))
+    current[index[node_a]] = 1.0
+    try:
+        voltages = np.linalg.solve(matrix, current)
+    except np.linalg.LinAlgError:
+        raise BuildError(f"{where}: singular wiring network") from None
+    return float(voltages[index[node_a]])
+
+
+def node_resistance(routes, net, values):
+    """Largest drawn resistance between two device terminals of a net, and the two terminals."""
+    resistors, nodes, names = network(routes, net, values)
+    if len(nodes) < 2:
+        raise BuildError(f"{routes.path}: {net} has {len(nodes)} device terminal, too few for a path")
+    worst = None
+    for (node_a, name_a), (node_b, name_b) in itertools.combinations(zip(nodes, names), 2):
+        where = f"{routes.path}: {net} from {name_a[1]}.{name_a[2]} to {name_b[1]}.{name_b[2]}"
+        ohms = effective_resistance(resistors, node_a, node_b, where)
+        if worst is None or ohms > worst[0]:
+            worst = (ohms, f"{name_a[1]}.{name_a[2]}", f"{name_b[1]}.{name_b[2]}")
+    return worst
