@@ -186,3 +186,12 @@ def test_broken_rules_fail(tmp_path, old, new, words):
 def test_missing_rules_fail(tmp_path):
     with pytest.raises(BuildError, match="no Magic extraction rules"):
         routes.typical_resistances(tmp_path / "none.tech")
+
+
+def test_a_node_just_past_the_budget_reads_past_it(tmp_path):
+    # 113.75 um of Metal2 at 1.0 um is 10.01 ohm, over the 10 ohm of int_node_r
+    drawn = write(tmp_path, [FOLLOWER, terminal("qb", "b", "b2", "Metal2", (113.55, -0.2, 113.95, 0.2))],
+                  [wire("b2", "Metal2", 1.0, (0, 0), (113.75, 0))])
+    ohms = routes.node_resistance(drawn, "b2", VALUES)[0]
+    assert ohms == pytest.approx(10.01)
+    assert ohms > 10
