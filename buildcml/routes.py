@@ -118,6 +118,7 @@ class Stack:
     x:      float
     y:      float
     levels: tuple
+    pads:   dict      # layer -> (left, bottom, right, top)
 
 
 @dataclass(frozen=True)
@@ -153,7 +154,8 @@ def read_routes(path):
         stacks = tuple(
             Stack(str(item["net"]), finite(item["x"], "stack x"), finite(item["y"], "stack y"),
                   tuple(Level(str(level["cut"]), str(level["lower"]), str(level["upper"]), int(level["cuts"]))
-                        for level in item["levels"]))
+                        for level in item["levels"]),
+                  {str(layer): tuple(finite(value, "pad") for value in pad) for layer, pad in item["pads"].items()})
             for item in data["stacks"])
         cell = str(data["cell"])
     except (ValueError, KeyError, TypeError) as error:
@@ -167,6 +169,10 @@ def read_routes(path):
     for stack in stacks:
         if not stack.levels or any(level.cuts < 1 for level in stack.levels):
             raise BuildError(f"{path}: a stack of {stack.net} at ({stack.x}, {stack.y}) has no cut")
+        layers = {layer for level in stack.levels for layer in (level.lower, level.upper)}
+        if set(stack.pads) != layers or any(len(pad) != 4 for pad in stack.pads.values()):
+            raise BuildError(f"{path}: a stack of {stack.net} at ({stack.x}, {stack.y}) has pads on "
+                             f"{' '.join(sorted(stack.pads))}, not on {' '.join(sorted(layers))}")
     return Routes(str(path), cell, terminals, wires, stacks)
 
 
@@ -191,25 +197,6 @@ class Joins:
         self.parent[self.find(a)] = self.find(b)
 
 
-def on_segment(point, start, end, reach):
-    """Distance along the segment from start when point lies within reach of it, else None."""
-    (px, py), (x1, y1), (x2, y2) = point, start, end
-    if abs(y1 - y2) < TOLERANCE:
-        low, high = sorted((x1, x2))
-        if low - reach <= px <= high + reach and abs(py - y1) <= reach:
-            return min(max(px, low), high) - low if x1 <= x2 else high - min(max(px, low), high)
-        return None
-    low, high = sorted((y1, y2))
-    if low - reach <= py <= high + reach and abs(px - x1) <= reach:
-        return min(max(py, low), high) - low if y1 <= y2 else high - min(max(py, low), high)
-    return None
-
-
-def inside(point, box, reach=TOLERANCE):
-    x, y = point
-    return box[0] - reach <= x <= box[2] + reach and box[1] - reach <= y <= box[3] + reach
-
-
 def overlaps(first, second, reach=TOLERANCE):
     return (first[0] <= second[2] + reach and second[0] <= first[2] + reach
             and first[1] <= second[3] + reach and second[1] <= first[3] + reach)
@@ -224,109 +211,79 @@ def closest(point, start, end):
     return (start[0], min(max(point[1], low), high))
 
 
-def cross(start, end, other_start, other_end):
-    """Where a horizontal and a vertical segment cross, else None."""
-    flat = abs(start[1] - end[1]) < TOLERANCE
-    other_flat = abs(other_start[1] - other_end[1]) < TOLERANCE
-    if flat == other_flat:
-        return None
-    (level_start, level_end), (upright_start, upright_end) = ((start, end), (other_start, other_end)) if flat \
-        else ((other_start, other_end), (start, end))
-    x, y = upright_start[0], level_start[1]
-    low_x, high_x = sorted((level_start[0], level_end[0]))
-    low_y, high_y = sorted((upright_start[1], upright_end[1]))
-    if low_x - TOLERANCE <= x <= high_x + TOLERANCE and low_y - TOLERANCE <= y <= high_y + TOLERANCE:
-        return (x, y)
-    return None
-
-
 def network(routes, net, values):
-    """Resistors of one net as (node, node, ohm), and its terminal nodes."""
-    wires = [wire for wire in routes.wires if wire.net == net]
-    stacks = [stack for stack in routes.stacks if stack.net == net]
+    """Resistors of one net as (node, node, ohm), its terminal nodes and their names.
+
+    Every overlap of two shapes of one layer joins them: a wire piece at the
+    point of its centre line nearest the overlap, a via stack at its centre,
+    a terminal as a whole.
+    """
     terminals = [terminal for terminal in routes.terminals if terminal.net == net]
     if not terminals:
         raise BuildError(f"{routes.path}: no device terminal on {net}")
-
-    # every point where something lands on a layer
-    points = {}
-    for wire in wires:
-        points.setdefault(wire.layer, set()).update(wire.points)
-    for stack in stacks:
-        for level in stack.levels:
-            for layer in (level.lower, level.upper):
-                points.setdefault(layer, set()).add((stack.x, stack.y))
-
-    # a wire that passes over a terminal lands on it, and so do two wires
-    # of one layer that cross
-    landings = []
-    for wire in wires:
-        for start, end in zip(wire.points, wire.points[1:]):
-            half = wire.width / 2
-            rectangle = (min(start[0], end[0]) - half, min(start[1], end[1]) - half,
-                         max(start[0], end[0]) + half, max(start[1], end[1]) + half)
-            for terminal in terminals:
-                if terminal.layer == wire.layer and overlaps(rectangle, terminal.box):
-                    centre = ((terminal.box[0] + terminal.box[2]) / 2, (terminal.box[1] + terminal.box[3]) / 2)
-                    point = closest(centre, start, end)
-                    points[wire.layer].add(point)
-                    landings.append((terminal, (wire.layer, point)))
-            for other in wires:
-                if other.layer != wire.layer or other is wire:
-                    continue
-                for other_start, other_end in zip(other.points, other.points[1:]):
-                    crossing = cross(start, end, other_start, other_end)
-                    if crossing is not None:
-                        points[wire.layer].add(crossing)
-
-    joins = Joins()
-    resistors = []
 
     def sheet(layer):
         if layer not in values:
             raise BuildError(f"{routes.path}: no sheet resistance for {layer}")
         return values[layer]
 
-    # wires, split at every point that lands on them
-    for wire in wires:
+    # shapes of each layer: (kind, key, rectangle)
+    segments, shapes = [], []
+    for wire in (wire for wire in routes.wires if wire.net == net):
+        half = wire.width / 2
         for start, end in zip(wire.points, wire.points[1:]):
-            length = abs(end[0] - start[0]) + abs(end[1] - start[1])
-            stops = []
-            for point in points[wire.layer]:
-                along = on_segment(point, start, end, wire.width / 2)
-                if along is not None:
-                    stops.append((along, point))
-            stops.sort()
-            for (first, point_a), (second, point_b) in zip(stops, stops[1:]):
-                gap = second - first
-                if gap < TOLERANCE:
-                    joins.join((wire.layer, point_a), (wire.layer, point_b))
-                else:
-                    resistors.append(((wire.layer, point_a), (wire.layer, point_b), sheet(wire.layer) * gap / wire.width))
-            if length < TOLERANCE:
-                joins.join((wire.layer, start), (wire.layer, end))
-
-    # via levels
-    for stack in stacks:
-        for level in stack.levels:
-            ohms = sheet(level.cut) / level.cuts
-            resistors.append(((level.lower, (stack.x, stack.y)), (level.upper, (stack.x, stack.y)), ohms))
-
-    # terminals are ideal metal under whatever lands on them
-    ends = []
+            rectangle = (min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                         max(start[0], end[0]) + half, max(start[1], end[1]) + half)
+            key = len(segments)
+            segments.append((wire, start, end, {start, end}))
+            shapes.append(("segment", key, wire.layer, rectangle))
+    for stack in (stack for stack in routes.stacks if stack.net == net):
+        for layer, pad in stack.pads.items():
+            shapes.append(("stack", (layer, (stack.x, stack.y)), layer, pad))
     for terminal in terminals:
-        node = ("terminal", terminal.device, terminal.terminal)
-        joins.find(node)
-        for point in points.get(terminal.layer, ()):
-            if inside(point, terminal.box):
-                joins.join(node, (terminal.layer, point))
-        for other in terminals:
-            if other.layer == terminal.layer and overlaps(other.box, terminal.box):
-                joins.join(node, ("terminal", other.device, other.terminal))
-        ends.append(node)
-    for terminal, point in landings:
-        joins.join(("terminal", terminal.device, terminal.terminal), point)
+        shapes.append(("terminal", ("terminal", terminal.device, terminal.terminal), terminal.layer, terminal.box))
 
+    joins = Joins()
+
+    def anchor(shape, rectangle):
+        """The node of a shape where an overlap with the rectangle lands on it."""
+        kind, key, layer, _ = shape
+        if kind != "segment":
+            return key
+        wire, start, end, stops = segments[key]
+        centre = ((rectangle[0] + rectangle[2]) / 2, (rectangle[1] + rectangle[3]) / 2)
+        point = closest(centre, start, end)
+        stops.add(point)
+        return (layer, point)
+
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first[2] != second[2] or not overlaps(first[3], second[3]):
+                continue
+            if first[0] == "segment" and second[0] == "segment" and first[1] == second[1] - 1 \
+                    and segments[first[1]][0] is segments[second[1]][0]:
+                # consecutive pieces of one wire meet at their shared point
+                joins.join((first[2], segments[first[1]][2]), (second[2], segments[second[1]][1]))
+                continue
+            common = (max(first[3][0], second[3][0]), max(first[3][1], second[3][1]),
+                      min(first[3][2], second[3][2]), min(first[3][3], second[3][3]))
+            joins.join(anchor(first, common), anchor(second, common))
+
+    resistors = []
+    for wire, start, end, stops in segments:
+        along = sorted((abs(point[0] - start[0]) + abs(point[1] - start[1]), point) for point in stops)
+        for (first, point_a), (second, point_b) in zip(along, along[1:]):
+            if second - first < TOLERANCE:
+                joins.join((wire.layer, point_a), (wire.layer, point_b))
+            else:
+                resistors.append(((wire.layer, point_a), (wire.layer, point_b),
+                                  sheet(wire.layer) * (second - first) / wire.width))
+    for stack in (stack for stack in routes.stacks if stack.net == net):
+        for level in stack.levels:
+            resistors.append(((level.lower, (stack.x, stack.y)), (level.upper, (stack.x, stack.y)),
+                              sheet(level.cut) / level.cuts))
+
+    ends = [("terminal", terminal.device, terminal.terminal) for terminal in terminals]
     merged = [(joins.find(a), joins.find(b), ohms) for a, b, ohms in resistors]
     return [resistor for resistor in merged if resistor[0] != resistor[1]], [joins.find(end) for end in ends], ends
 

@@ -20,9 +20,11 @@ def wire(net, layer, width, *points):
     return {"net": net, "layer": layer, "width": width, "line": 1, "points": [list(point) for point in points]}
 
 
-def stack(net, x, y, *levels):
+def stack(net, x, y, *levels, half=0.2):
+    pad = [x - half, y - half, x + half, y + half]
     return {"net": net, "x": x, "y": y, "line": 1,
-            "levels": [{"cut": cut, "lower": lower, "upper": upper, "cuts": cuts} for cut, lower, upper, cuts in levels]}
+            "levels": [{"cut": cut, "lower": lower, "upper": upper, "cuts": cuts} for cut, lower, upper, cuts in levels],
+            "pads": {layer: pad for _, lower, upper, _ in levels for layer in (lower, upper)}}
 
 
 def write(tmp_path, terminals, wires, stacks=()):
@@ -55,9 +57,10 @@ def test_a_single_cut_counts_in_full(tmp_path):
 
 
 def test_branch_splits_the_wire_and_the_far_terminal_is_the_worst(tmp_path):
-    # the head hangs off x = 4 on 2 um of Metal1 at 0.2 um: 1.1 ohm;
-    # follower to head 0.704 + 1.1, follower to base 1.76, head to base 1.056 + 1.1,
-    # each with 0.001 ohm of cuts
+    # The head hangs off x = 4 on Metal1 at 0.2 um, which lands on the via pad
+    # at y = 0.05 and on the head at y = 1.95 (the middles of the overlaps):
+    # 1.9 um, 1.045 ohm. Follower to head 0.704 + 1.045, follower to base
+    # 1.76, head to base 1.056 + 1.045, each with 0.001 ohm of cuts.
     for order in ((FOLLOWER, BASE, HEAD), (HEAD, BASE, FOLLOWER)):
         drawn = write(tmp_path, list(order),
                       [wire("b2", "Metal2", 0.5, (0, 0), (10, 0)),
@@ -66,7 +69,7 @@ def test_branch_splits_the_wire_and_the_far_terminal_is_the_worst(tmp_path):
                       [stack("b2", 4, 0, ("Via1", "Metal1", "Metal2", 9000)),
                        stack("b2", 10, 0, ("Via1", "Metal1", "Metal2", 9000))])
         ohms, start, end = routes.node_resistance(drawn, "b2", VALUES)
-        assert ohms == pytest.approx(1.056 + 1.1 + 0.002)
+        assert ohms == pytest.approx(1.056 + 1.045 + 0.002)
         assert {start, end} == {"rf.a", "qb.b"}
 
 
@@ -79,6 +82,15 @@ def test_two_paths_in_parallel_halve_the_resistance(tmp_path):
                  wire("b2", "Metal2", 0.5, (0, 0), (0, 3), (10, 3), (10, 0))])
     assert routes.node_resistance(two, "b2", VALUES)[0] < single
     assert single == pytest.approx(1.76)
+
+
+def test_a_via_pad_that_overlaps_a_wire_off_its_centre_line_joins_it(tmp_path):
+    # the stack sits 0.26 from the Metal1 wire's centre line, inside its 0.4 pad
+    drawn = write(tmp_path, [FOLLOWER, terminal("qb", "b", "b2", "Metal1", (11.8, -0.46, 12.2, -0.06))],
+                  [wire("b2", "Metal2", 0.5, (0, 0), (10, 0)),
+                   wire("b2", "Metal1", 0.5, (10, -0.26), (12, -0.26))],
+                  [stack("b2", 10, 0, ("Via1", "Metal1", "Metal2", 2))])
+    assert routes.node_resistance(drawn, "b2", VALUES)[0] == pytest.approx(1.76 + 4.5 + 0.11 * 2 / 0.5)
 
 
 def test_a_wire_that_passes_over_a_terminal_lands_on_it(tmp_path):
@@ -114,7 +126,10 @@ def test_a_layer_without_a_value_fails(tmp_path):
     ('{"cell": "x", "terminals": [], "stacks": [], "wires": [{"net": "a", "layer": "Metal1", "width": 0.2, '
      '"points": [[0, 0]]}]}', "two points"),
     ('{"cell": "x", "terminals": [], "wires": [], "stacks": [{"net": "a", "x": 0, "y": 0, "levels": '
-     '[{"cut": "Via1", "lower": "Metal1", "upper": "Metal2", "cuts": 0}]}]}', "no cut"),
+     '[{"cut": "Via1", "lower": "Metal1", "upper": "Metal2", "cuts": 0}], "pads": {}}]}', "no cut"),
+    ('{"cell": "x", "terminals": [], "wires": [], "stacks": [{"net": "a", "x": 0, "y": 0, "levels": '
+     '[{"cut": "Via1", "lower": "Metal1", "upper": "Metal2", "cuts": 1}], "pads": {"Metal1": [0, 0, 1, 1]}}]}',
+     "pads on Metal1, not on Metal1 Metal2"),
 ])
 def test_garbled_routes_fail(tmp_path, text, words):
     path = tmp_path / "routes.json"

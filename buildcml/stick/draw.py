@@ -233,6 +233,7 @@ class Drawer:
 
         # End layers meet a wire, pin or terminal, which gives the area; inner
         # pads are stretched along y to the layer's minimum area.
+        drawn = {}
         for layer, pad in pads.items():
             inner = layer not in (STACK[low], STACK[high])
             minimum, _, area = METAL_RULES[layer]
@@ -245,7 +246,8 @@ class Drawer:
                 pad = box(pad.left, pad.center().y - height / 2, pad.right, pad.center().y + height / 2)
             pad = box(frame.snap(pad.left), frame.snap(pad.bottom), frame.snap(pad.right), frame.snap(pad.top))
             self.add(layer, net, line, pad)
-        self.routes["stacks"].append({"net": net, "line": line, "x": x, "y": y, "levels": levels})
+            drawn[layer] = [pad.left, pad.bottom, pad.right, pad.top]
+        self.routes["stacks"].append({"net": net, "line": line, "x": x, "y": y, "levels": levels, "pads": drawn})
 
     # -----------------------------------------------------------------------
     # Frame
