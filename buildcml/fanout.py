@@ -438,7 +438,7 @@ def gate_bench(cell, columns, schematic, header, macro_path, tech_lef, run_root,
 # outputs, and the common nodes between levels that its current passes.
 STAGE_NODES = {
     "cml_and2":  {"A":  ("t1",),
-                  "B":  ("b2", "b2n", "t1", "c1")},
+                  "B":  ("b2", "b2n", "t2", "t1", "c1")},
     "cml_aoi21": {"B":  ("t1",),
                   "A1": ("a1s", "a1sn", "t2", "t1", "c1"),
                   "A2": ("fa2", "fa2n", "a2s", "a2sn", "t3", "t2", "c2", "t1", "c1")},

@@ -188,7 +188,7 @@ once) as ``node_NAME_fF`` and the drawn wiring resistance as
 Cell       Input  Internal nodes on its stage path
 =========  =====  ================================================
 cml_and2   A      t1
-cml_and2   B      b2, b2n, t1, c1
+cml_and2   B      b2, b2n, t2, t1, c1
 cml_aoi21  B      t1
 cml_aoi21  A1     a1s, a1sn, t2, t1, c1
 cml_aoi21  A2     fa2, fa2n, a2s, a2sn, t3, t2, c2, t1, c1

@@ -462,7 +462,7 @@ def test_stage_nodes_refuse_a_table_that_misses_an_input(monkeypatch):
 
 @pytest.mark.parametrize("first, second", [(4.0, 11.0), (11.0, 4.0)])
 def test_internal_node_worst_is_picked_in_both_orders(monkeypatch, first, second):
-    ohms = {"t1": first, "b2": second, "b2n": 2.0, "c1": 3.0}
+    ohms = {"t1": first, "b2": second, "b2n": 2.0, "t2": 2.5, "c1": 3.0}
     monkeypatch.setattr(fanout.parasitics, "wiring_capacitance", lambda netlist, name: 1e-15)
     monkeypatch.setattr(fanout.routes, "node_resistance", lambda drawn, name, values: (ohms[name], "a", "b"))
     figures = fanout.internal_node_figures("cml_and2", None, None, None)
