@@ -782,3 +782,107 @@ a VCC drop of about 3 mV. Not checked by the reviewer: the drawn cml_bias
 and cml_buf_x1 (stand-ins built from section 2 were used), any layout or
 extraction, heat shared between devices, pad loading, mismatch, and the
 ring at fanout 2.
+
+12. Third round: gate budget, tracks, variants and CI cost
+----------------------------------------------------------
+
+The plan gained a per-input stage-path budget for the gates, a track file
+for blocks, variants built from one source and a CI budget counted in
+core-seconds. A review of the changed plan against the requirements, made
+by reading with small calculations and no flow, found five faults and a
+lesser one. Each is given below with the fix in the plan and the test or run
+that covers it in the project. Three of them concern
+parts that are not built yet, and they stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR3-1
+     - With about 30 logic cells on 2 cores, the fixed part of a run and
+       150 core-seconds a cell of the project's own benches come to
+       6,900 core-seconds, against about 6,400 usable in an hour, before
+       any of signoff's. The plan's 200 core-seconds of signoff a cell
+       matched the 120-minute cut-off of a run, not the 60-minute bound.
+     - high
+     - The 2-core miss stands in the pending list from the landing whose
+       projection passes 60 minutes; a whole run is held to 12,800
+       core-seconds; signoff's share is taken from a measured run.
+     - the projection of the CI budget document and the pending row
+       buildcml:ci:two_cores; the cost cut itself is not built yet
+   * - DR3-2
+     - A 250 Ω _slow variant swings 0.375 V, and every conducting level-1
+       device and level-1 common-base device has its base at VCC and its
+       collector at the low output, so its VBC is the swing: 0.42 V with
+       10 Ω of pin-to-load wiring, over the 0.40 V of vbc_max, where the
+       nominal cml_aoi21 already reaches 0.396 V.
+     - high
+     - The _slow load is the largest RL that the headroom bench passes on
+       that cell, at most 230 Ω; a cell that cannot take more than the
+       nominal swing keeps its _slow variant pending until its common-base
+       bases are lowered through design review.
+     - not covered yet: no variant is drawn (pending row
+       buildcml:cell:variants); vbc_max will judge each variant
+   * - DR3-3
+     - The platform makes Metal2 and Metal4 tracks at 0.42 µm and
+       ``make_tracks`` adds to a layer's grid, so a block that adds Metal2
+       tracks at 0.24/0.48 µm gets tracks 0.06 µm apart, and track offsets
+       count from the die corner while rows snap to 0.48 µm.
+     - medium
+     - A block reads the library's own track file in place of the
+       platform's, with the die corner on a multiple of 0.48 µm, and checks
+       every pin centre against the Metal2 tracks after they are made.
+     - ``block/make_tracks.tcl`` and the check in ``block/route.tcl``
+       (cml_ring17: 72 signal pins on tracks; a Metal2 offset of 0
+       stops the flow at s17/A), ``tests/test_lef.py`` (every committed
+       LEF on the grid, a pin 0.01 µm off either way fails), signoff's drc
+       of cml_ring17
+   * - DR3-4
+     - ``buildcml stick`` takes a stick file, a variant has none of its
+       own, and the drawer runs in KLayout's Python, which has no Hdl21, so
+       cml_aoi21_fast would get no GDS and every drawn check would fail.
+     - medium
+     - ``buildcml stick FILE --variant NAME`` evaluates the generator in
+       ``.venv`` and hands the sizes to the drawer as a file in its run
+       folder; the other commands take variant names.
+     - not covered yet: variants and the option are not built (pending row
+       buildcml:cell:variants)
+   * - DR3-5
+     - Follower outputs, shift-diode outputs and the common nodes between
+       levels touch an npn13G2, so signoff's extraction gives them no
+       resistance, and a redraw could meet the delay ratio with a follower
+       far from its pair on a long narrow run: 35 Ω into a 10 fF base adds
+       about 0.35 ps.
+     - medium
+     - The gate bench computes each internal node's wiring resistance from
+       the drawn path, and the stretch row int_node_r holds it to 10 Ω.
+     - the gate bench's node figures, the rows int_node_r_and2 (7.93 Ω,
+       met) and int_node_r_aoi21 (10.87 Ω on t3, in the pending list),
+       ``tests/test_routes.py`` (a hand calculation, a node at 10.01 Ω, the
+       worst pair of terminals in both orders, open and garbled drawings)
+   * - DR3-6
+     - With every pin 0.24 µm or more inside its cell, the FO1 bench's nil
+       joining wire between an output and the next input cannot occur.
+     - low
+     - The joining wire is a Metal3 bridge of at least 0.48 µm with a Via2
+       at each end, and the bench counts both.
+     - ``tests/test_parasitics.py`` (pins 0.24 µm apart take 0.48 µm) and
+       ``tests/test_fanout.py`` (the two Via2 at 9 Ω a cut, by hand), and
+       every stage and gate bench run
+
+The review also found sound: a mirrored cell keeps its pins on the grid;
+rows snap to site multiples, so pins sit at 0.24 µm modulo 0.48 µm when the
+die starts at 0; the nearest pins of two abutted cells leave 0.28 µm
+against the 0.21 µm spacing rule; and 3.7 fF at 0.15 ps a femtofarad is the
+0.25 allowance of a 2.2 ps stage.
+
+Both gates were redrawn after this review with the internal-node figures in
+view. Every internal node but t3 of cml_aoi21 came within 10 Ω, and no
+input came within the 1.25 of the delay ratio: cml_and2 reached 1.310 and
+1.468, cml_aoi21 1.505, 1.610 and 1.654 (the cml_and2 and cml_aoi21
+document, sections 4 and 5).

@@ -130,28 +130,29 @@ of the buffer are unchanged, and no power is measured there.
 
 The figures at the three corners are given in the table below, from the
 extracted column, with the schematic's worst FO1 delay for comparison. They
-come from ``buildcml sim CELL --corner CORNER`` on commit 4b5e14f. The
-swing is the smaller of Y and Y_N at FO1, and the power is that at FO1.
+come from ``buildcml sim CELL --corner CORNER`` on commit 54e8f41, with the
+layouts redrawn to the stage-path budget. The swing is the smaller of Y and
+Y_N at FO1, and the power is that at FO1.
 
 =========  =====  ======  ==========  ========  ========  ========  ========
 Cell       Input  Corner  Schematic   FO1       FO2       Swing     Power
                           FO1
 =========  =====  ======  ==========  ========  ========  ========  ========
-cml_and2   A      typ     2.55 ps     3.46 ps   5.38 ps   293 mV    13.6 mW
-cml_and2   B      typ     4.15 ps     6.36 ps   6.95 ps   293 mV    13.6 mW
-cml_aoi21  A1     typ     4.16 ps     6.93 ps   7.66 ps   284 mV    25.5 mW
-cml_aoi21  A2     typ     6.80 ps     11.91 ps  12.38 ps  283 mV    25.5 mW
-cml_aoi21  B      typ     2.56 ps     4.01 ps   5.38 ps   287 mV    25.5 mW
-cml_and2   A      slow    3.26 ps     4.30 ps   6.47 ps   307 mV    12.5 mW
-cml_and2   B      slow    5.34 ps     7.58 ps   8.28 ps   307 mV    12.5 mW
-cml_aoi21  A1     slow    5.53 ps     8.64 ps   9.54 ps   295 mV    22.9 mW
-cml_aoi21  A2     slow    8.66 ps     14.21 ps  14.81 ps  294 mV    22.9 mW
-cml_aoi21  B      slow    3.22 ps     4.92 ps   6.47 ps   301 mV    22.9 mW
-cml_and2   A      fast    2.08 ps     2.89 ps   4.59 ps   275 mV    15.0 mW
-cml_and2   B      fast    3.32 ps     5.60 ps   6.10 ps   275 mV    15.0 mW
-cml_aoi21  A1     fast    3.23 ps     5.73 ps   6.35 ps   266 mV    28.8 mW
-cml_aoi21  A2     fast    5.43 ps     10.15 ps  10.55 ps  266 mV    28.8 mW
-cml_aoi21  B      fast    2.04 ps     3.44 ps   4.56 ps   269 mV    28.7 mW
+cml_and2   A      typ     2.55 ps     3.35 ps   5.18 ps   293 mV    13.6 mW
+cml_and2   B      typ     4.15 ps     6.09 ps   6.71 ps   293 mV    13.6 mW
+cml_aoi21  A1     typ     4.16 ps     6.69 ps   7.42 ps   284 mV    25.5 mW
+cml_aoi21  A2     typ     6.80 ps     11.26 ps  11.71 ps  284 mV    25.5 mW
+cml_aoi21  B      typ     2.56 ps     3.86 ps   5.30 ps   288 mV    25.5 mW
+cml_and2   A      slow    3.26 ps     4.18 ps   6.30 ps   307 mV    12.5 mW
+cml_and2   B      slow    5.34 ps     7.34 ps   8.08 ps   307 mV    12.5 mW
+cml_aoi21  A1     slow    5.53 ps     8.45 ps   9.35 ps   295 mV    22.9 mW
+cml_aoi21  A2     slow    8.66 ps     13.53 ps  14.12 ps  294 mV    22.9 mW
+cml_aoi21  B      slow    3.22 ps     4.77 ps   6.42 ps   301 mV    23.0 mW
+cml_and2   A      fast    2.08 ps     2.79 ps   4.39 ps   275 mV    15.0 mW
+cml_and2   B      fast    3.32 ps     5.30 ps   5.83 ps   275 mV    15.0 mW
+cml_aoi21  A1     fast    3.24 ps     5.47 ps   6.08 ps   267 mV    28.8 mW
+cml_aoi21  A2     fast    5.43 ps     9.53 ps   9.90 ps   266 mV    28.8 mW
+cml_aoi21  B      fast    2.04 ps     3.29 ps   4.47 ps   270 mV    28.7 mW
 =========  =====  ======  ==========  ========  ========  ========  ========
 
 At typ cml_buf_x1 takes 5.74 mW extracted and 5.93 mW in the schematic. The
@@ -159,9 +160,11 @@ At typ cml_buf_x1 takes 5.74 mW extracted and 5.93 mW in the schematic. The
 current, while VB comes from the replica of the drawn tail.
 
 The A2 input of cml_aoi21 is the slowest path of the library. Its extracted
-FO1 delay is 1.75 times the schematic's, and klayout-pex, which extracts no
-resistance, finds 1.63 times (section 5). Most of the added delay therefore
-comes from wiring capacitance on that path.
+FO1 delay is 1.65 times the schematic's. On the layout before the redraw it
+was 1.75 times, and klayout-pex, which extracts no resistance, found 1.63
+times on that layout (section 5), so most of the added delay comes from
+wiring capacitance on that path. The cml_and2 and cml_aoi21 document
+locates it node by node.
 
 signoff runs the gate bench as the ``stage_and2`` and ``stage_aoi21``
 benches at typ (``buildcml sim CELL --signoff``), and holds the worst FO1
@@ -271,7 +274,9 @@ The two agree within 4%. klayout-pex has no pin-to-load or RE series
 resistance, so its output swing equals the schematic's (297.7 mV at FO1
 against 296.7 mV extracted), and its extra delay comes from capacitance
 alone. The gates compare as in the table below, worst FO1 delay at typ,
-from ``buildcml sim CELL --pex klayout-pex`` on the same commit.
+from ``buildcml sim CELL --pex klayout-pex`` on the same commit. These are
+the gate layouts before their redraw to the stage-path budget, and
+klayout-pex was not run on the redrawn ones.
 
 =========  =====  =========  ============
 Cell       Input  signoff    klayout-pex

@@ -53,7 +53,8 @@ degenerated pair, and the other inputs through in-cell emitter followers at
 three VBE drops between VCC and its tail, and cml_and2 and cml_aoi21 add an
 80 Ω resistor under the stack. cml_bias sets VB so that a tail's emitter sits
 0.25 V above VEE, and one is placed for every 20 x1 gates of a row. The
-headroom, swing and bias benches are described in `doc/benches.rst`.
+headroom, swing and bias benches are described in `doc/benches.rst`, and
+the gates' layouts, stage paths and follower current in `doc/gates.rst`.
 
 cml_obuf drives a 50 Ω instrument off chip with 8 mA into on-chip 50 Ω
 loads, about 200 mV into the instrument. The instrument must be connected
@@ -77,17 +78,20 @@ below.
 | VCC       | supply    | Metal1, TopMetal1 | top rail                   |
 | VEE       | supply    | Metal1, TopMetal1 | bottom rail, substrate     |
 
-The stage-path figures of cml_buf_x1 follow. They are those of the `stage`
-bench in `signoff run signoff/cml.toml` at typ (3.950 V, 27 °C), on the
-netlist that `signoff extract` writes with wiring R and C, and the bench is
-described in `doc/stage_bench.rst`.
+The stage-path figures of cml_buf_x1 follow. They come from `buildcml sim
+cml_buf_x1` at typ (3.950 V, 27 °C) on commit 54e8f41, the code of the
+`stage` bench of `signoff run signoff/cml.toml`, on the netlist that
+`signoff extract` writes with wiring R and C; the exchanged ratio comes from
+that bench in the signoff run of commit c356572. The joining wire counts its
+Metal3 bridge and two Via2, and the bench is described in
+`doc/stage_bench.rst`.
 
 | Figure                                   | cml_buf_x1 | Budget   |
 |------------------------------------------|------------|----------|
-| FO1 stage delay, extracted / schematic   | 3.015 / 2.427 ps | |
-| FO1 delay ratio                          | 1.242      | ≤ 1.25   |
-| FO1 delay ratio, every joint exchanged   | 1.324      | ≤ 1.25, not met |
-| FO2 stage delay, extracted / schematic   | 4.122 / 3.890 ps | |
+| FO1 stage delay, extracted / schematic   | 3.022 / 2.427 ps | |
+| FO1 delay ratio                          | 1.245      | ≤ 1.25   |
+| FO1 delay ratio, every joint exchanged   | 1.326      | ≤ 1.25, not met |
+| FO2 stage delay, extracted / schematic   | 3.896 / 3.890 ps | |
 | Wiring on a stage node, Y / Y_N          | 3.690 / 3.688 fF | ≤ 3.7 fF |
 | Difference between the two nodes         | 0.08%      | ≤ 10%    |
 | Pin to load resistor, Y / Y_N            | 7.78 / 7.77 Ω | ≤ 10 Ω |
@@ -96,7 +100,8 @@ described in `doc/stage_bench.rst`.
 
 The cell frame is given in `doc/cell_frame.rst`, the stick file format in
 `doc/stick.rst`, the stage bench in `doc/stage_bench.rst`, the output buffer
-in `doc/obuf.rst`, the ring bench and mode sweep in `doc/ring.rst`, the
+in `doc/obuf.rst`, the series gates and their stage paths in
+`doc/gates.rst`, the ring bench and mode sweep in `doc/ring.rst`, the
 Liberty and Verilog views in `doc/characterisation.rst`, the gate-delay
 estimate and CMOS context rings in `doc/studies.rst` and the design review in
 `doc/design_review.rst`.
@@ -148,13 +153,14 @@ The `buildcml` command holds the steps.
 | `buildcml netlist cml_buf_x1`             | `netlists/cml_buf_x1.spice` from the Hdl21 module |
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
-| `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic; a gate runs each input in turn, and `--pex klayout-pex` compares a klayout-pex extraction |
+| `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic; a gate runs each input in turn and prints its stage wiring and the extracted capacitance and drawn resistance of its internal nodes, and `--pex klayout-pex` compares a klayout-pex extraction |
 | `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp`, `tap.sp` and `obuf.sp` from the schematic netlists |
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
 | `buildcml verilog`                        | `verilog/CELL.v` with `specify` delays from `lib/cml_typ.lib` |
 | `buildcml post headroom`                  | vce_max, vbc_max and tj_max from a headroom run, with the device that sets each |
 | `buildcml study estimate --stage-delay 3.015` | the paper's gate-delay estimate from its own inputs and from npn13G2 figures at typ, slow and fast, beside the given stage delay |
 | `buildcml study cmos`                     | 17-stage rings of sg13g2_inv_1 and of sg13g2_and2_1 closed through one sg13g2_inv_1, beside cml_buf_x1 |
+| `buildcml study follower`                 | schematic FO1 and FO2 delay and power of cml_and2 and cml_aoi21 with the followers at 1.0, 1.5 and 2.0 mA |
 | `buildcml ring cml_buf_x1 --stages 17 --fanout 2` | ring of extracted cells from rest: f0, Td = 1/(2nf0) beside the measured stage delay, their gap, power per stage and swing; `--layout` takes the extracted cml_ring17 |
 | `buildcml sweep cml_buf_x1`               | tail current swept through VB, the ring started from 1 and 3 transitions: f against tail current, the edge of the normal mode by bisection, the jump to a higher mode if any and the 6(kT/q + Rex·Ic) bound |
 
