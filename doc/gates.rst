@@ -75,12 +75,12 @@ over the VEE ties, and Metal2 pins on the pin grid. The redraw of
 ``cells/cml_and2.stick`` and ``cells/cml_aoi21.stick`` kept the device
 columns and the widths, and changed the wiring, as listed below.
 
-=========  ======  ============  ==========  =============  ===============
-Cell       Sites   Size          Area        Supply, typ    Swing, typ FO1
-=========  ======  ============  ==========  =============  ===============
-cml_and2   68      32.64 × 18.90  616.9 µm²  3.45 mA        293.3 mV
-cml_aoi21  109     52.32 × 18.90  988.9 µm²  6.45 mA        283.7 mV
-=========  ======  ============  ==========  =============  ===============
+=========  ======  ==============  ==========  =============  ===============
+Cell       Sites   Size (µm)       Area        Supply, typ    Swing, typ FO1
+=========  ======  ==============  ==========  =============  ===============
+cml_and2   68      32.64 × 18.90   616.9 µm²   3.45 mA        293.3 mV
+cml_aoi21  109     52.32 × 18.90   988.9 µm²   6.45 mA        283.7 mV
+=========  ======  ==============  ==========  =============  ===============
 
 The supply current is the extracted FO1 power of the gate bench over
 3.95 V. In cml_and2 the four degeneration rsil sit at the top of the slot
