@@ -399,12 +399,6 @@ def wire_capacitance_per_um(tech_lef, layer):
     return (values["width"] * values["area"] + 2 * values["edge"]) * 1e-12
 
 
-def wire_resistance_per_um(tech_lef, layer):
-    """Resistance of a minimum-width wire, in ohm per um."""
-    values = layer_values(tech_lef, layer)
-    return values["sheet"] / values["width"]
-
-
 # ---------------------------------------------------------------------------
 # Stage path
 # ---------------------------------------------------------------------------
