@@ -12,7 +12,36 @@ have two, so each run is counted in core-seconds (user plus system time) as
 well as in wall time. Each step of ``make check`` prints its own time, and
 ``.ci/run`` prints the time of the environments.
 
-1. Run with cml_obuf and cml_ring17
+1. Run on two cores with the redrawn gates
+==========================================
+
+The times below come from one run of ``.ci/run`` on a fresh clone of commit
+5ef645a (cml_and2 redrawn, the gate bench with its internal nodes), started
+as ``HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 6,7 bash
+.ci/run`` on an Intel Xeon at 2.00 GHz, so that the run saw two cores, while
+other work ran on the other six. It exited 0 after 58 min 42 s and 6,199
+core-seconds, 78 s under the bound. The redraw of cml_aoi21 that followed
+changes no bench and no run count.
+
+=====================================================  ==========
+Step                                                   2 cores
+=====================================================  ==========
+Environments (``.venv`` and ``.venv-pex``)             130 s
+Library, with cml_ring17 placed, routed and merged     46 s
+Models: ``buildcml char`` and ``buildcml verilog``     482 s
+Unit tests (773 passed, 2 expected failures)           233 s
+``signoff run``, whole                                 2631 s
+Total                                                  58 min 42 s
+=====================================================  ==========
+
+Within ``signoff run`` the spec group took 2380 s, the arcs check 1286 s,
+the logic check 1050 s, the four planted faults 249 s and pex 206 s, side
+by side. The two cores were 88% busy over the run. The slow-corner leakage
+decks of the arcs check reach their operating point only by true gmin
+stepping; one of them timed out at ten minutes in an earlier CI run, so the
+configuration sets ``patience = 3``.
+
+2. Run with cml_obuf and cml_ring17
 ===================================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
@@ -38,7 +67,7 @@ the loaded machine, because each run now holds cml_obuf and its DC blocks
 beside the three gates and cml_bias in two copies. The four planted faults
 took 191 s and abutment of the six row cells 114 s.
 
-2. Ring and studies on two cores
+3. Ring and studies on two cores
 ================================
 
 Each new bench was run alone with ``taskset -c 0,1 signoff sim
@@ -59,18 +88,20 @@ obuf        three corners                   13 s        18
 Placing, routing and merging cml_ring17 (``buildcml block cml_ring17``)
 takes about 5 s of one core.
 
-3. Projection to two cores
+4. Projection to two cores
 ==========================
 
 The five-cell run of *buildcml architecture*, section 11, kept two cores
 89% busy (4,480 core-seconds in 42 minutes under ``taskset -c 0,1``). At
 that packing the 6,810 core-seconds of section 1 need about 64 minutes on
-two cores, over the 60-minute bound, so the two-core time stands in
-``signoff/pending``. This landing was not run whole on two cores. The headroom bench's growth with cml_obuf
-(about 1,560 core-seconds more) is the largest part of the rise, and the
-mode sweep the next.
+two cores, over the 60-minute bound. That landing was not run whole on two
+cores. The headroom bench's growth with cml_obuf (about 1,560 core-seconds
+more) is the largest part of the rise, and the mode sweep the next. The
+whole run of section 1 packed the two cores a little better (88%) and took
+fewer core-seconds on two cores than the eight-core run of section 2, and so
+ended within the bound.
 
-4. Earlier run on two cores
+5. Earlier run on two cores
 ===========================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
@@ -111,11 +142,12 @@ A run of commit cfc1483, which lacks only one unit test and a docstring of
 7fb2d1c, took 15 min 1 s on all eight cores, with the models step at 108 s
 and ``signoff run`` at 551 s.
 
-5. Margin
+6. Margin
 =========
 
 The ring, its studies and cml_obuf have taken the margin that the earlier
-run left, and the routed block is still to come. The characterisation and signoff's arcs
+run left: the run of section 1 ended 78 s under the bound, and the routed
+block is still to come. The characterisation and signoff's arcs
 and logic checks grow with each cell and corner, so a gate added later is
 timed against this margin. The headroom bench keeps its 0.5 ps step: on the
 schematics at the fast models, 0 °C and 4.029 V, a 0.5 ps step read the

@@ -813,8 +813,9 @@ parts that are not built yet, and they stay open in ``signoff/pending``.
      - The 2-core miss stands in the pending list from the landing whose
        projection passes 60 minutes; a whole run is held to 12,800
        core-seconds; signoff's share is taken from a measured run.
-     - the projection of the CI budget document and the pending row
-       buildcml:ci:two_cores; the cost cut itself is not built yet
+     - the two-core run of the CI budget document (58 min 42 s and 6,199
+       core-seconds on commit 5ef645a, 78 s under the bound); the cut of
+       the project's share to 150 core-seconds a cell is not built yet
    * - DR3-2
      - A 250 Ω _slow variant swings 0.375 V, and every conducting level-1
        device and level-1 common-base device has its base at VCC and its
