@@ -61,10 +61,11 @@ cml_aoi21  A2     2.0 mA      6.570 ps    6.899 ps    41.05 mW
 Doubling the current gains at most 3.5% of delay (A2, 0.24 ps) for 59% more
 power on cml_aoi21 and 56% on cml_and2, and the level-1 inputs do not move.
 The same held on the extracted cml_and2 of commit 6b65bfe with only its two
-pull-downs resized: B took 6.360, 6.245 and 6.180 ps at 1.0, 1.5 and
-2.0 mA, so the wiring on b2 and b2n is not slew-bound either. The followers
-therefore stay at 1.0 mA, the plan's figure, and the headroom rows are
-unchanged by the study.
+pull-downs resized, in a scratch run of ``buildcml sim cml_and2 --netlist``
+on an edited copy of the extraction that is not kept in the project: B took
+6.360, 6.245 and 6.180 ps at 1.0, 1.5 and 2.0 mA, so the wiring on b2 and
+b2n is not slew-bound either. The followers therefore stay at 1.0 mA, the
+plan's figure, and the headroom bench runs them at that current (section 6).
 
 3. Layout
 =========
@@ -73,7 +74,8 @@ Both cells keep the frame of the cell frame document: two rows of npn13G2
 on a 5.60 µm column pitch with shared substrate rings, resistors in the band
 over the VEE ties, and Metal2 pins on the pin grid. The redraw of
 ``cells/cml_and2.stick`` and ``cells/cml_aoi21.stick`` kept the device
-columns and the widths, and changed the wiring, as listed below.
+columns and the widths and changed the wiring. Their sizes are given
+below.
 
 =========  ======  ==============  ==========  =============  ===============
 Cell       Sites   Size (µm)       Area        Supply, typ    Swing, typ FO1
@@ -208,3 +210,24 @@ upper pair in common mode. The level-1 input of a wide gate crosses the
 whole cell. Neither can be removed by wiring in the present topology and
 frame, so delay_ratio_and2 and delay_ratio_aoi21 stay in the pending list
 with the figures above.
+
+6. Headroom
+===========
+
+The headroom bench of the benches document holds every npn13G2 of the
+gates, cml_buf_x1, cml_bias and cml_obuf on their extracted netlists over
+the twelve cases of three model corners, 0 and 100 °C and both supply
+limits. Its worst figures after the redraw are given below, from the
+signoff run of commit fe225a4, and each is set at the fast models, 100 °C
+and 4.029 V.
+
+=================  ==========  ========  ===========================
+Row                Worst       Limit     Device
+=================  ==========  ========  ===========================
+vce_max            1.341 V     1.40 V    cml_obuf qt
+vbc_max            0.387 V     0.40 V    cml_aoi21 qc1
+tj_max             123.3 °C    125 °C    cml_buf_x1 qt
+=================  ==========  ========  ===========================
+
+Before the redraw, in the signoff run of commit c356572, vbc_max read
+0.391 V.
