@@ -169,7 +169,8 @@ locates it node by node.
 signoff runs the gate bench as the ``stage_and2`` and ``stage_aoi21``
 benches at typ (``buildcml sim CELL --signoff``), and holds the worst FO1
 delay ratio over the inputs of each gate to the budget of 1.25 in the rows
-delay_ratio_and2 and delay_ratio_aoi21.
+delay_ratio_and2 and delay_ratio_aoi21. Both miss after the redraw (1.468
+and 1.654) and stand in ``signoff/pending`` with their figures.
 
 4a. Stage-path wiring of the gates
 ==================================
