@@ -227,7 +227,7 @@ def network(routes, net, values):
             raise BuildError(f"{routes.path}: no sheet resistance for {layer}")
         return values[layer]
 
-    # shapes of each layer: (kind, key, rectangle)
+    # every shape of the net: (kind, node key, layer, rectangle)
     segments, shapes = [], []
     for wire in (wire for wire in routes.wires if wire.net == net):
         half = wire.width / 2
