@@ -242,13 +242,19 @@ def resistance(extracted, node_a, node_b):
     for node in (node_a, node_b):
         if node not in known:
             raise BuildError(f"{extracted.path}: no node {node}")
+    resistors = [(resistor.node_a, resistor.node_b, resistor.ohms) for resistor in extracted.resistors]
+    return network_resistance(resistors, node_a, node_b, f"{extracted.path}: {node_a} and {node_b}")
+
+
+def network_resistance(resistors, node_a, node_b, label):
+    """Effective resistance between two nodes of (node, node, ohm) resistors; label names the pair in errors."""
     if node_a == node_b:
         return 0.0
 
     neighbours = {}
-    for resistor in extracted.resistors:
-        neighbours.setdefault(resistor.node_a, set()).add(resistor.node_b)
-        neighbours.setdefault(resistor.node_b, set()).add(resistor.node_a)
+    for first, second, _ in resistors:
+        neighbours.setdefault(first, set()).add(second)
+        neighbours.setdefault(second, set()).add(first)
 
     # nodes joined to node_a
     reached = {node_a}
@@ -260,17 +266,17 @@ def resistance(extracted, node_a, node_b):
                 reached.add(neighbour)
                 frontier.append(neighbour)
     if node_b not in reached:
-        raise BuildError(f"{extracted.path}: {node_a} and {node_b} are not joined by wiring resistors")
+        raise BuildError(f"{label} are not joined by wiring resistors")
 
     # nodal solve with node_b grounded and 1 A into node_a
-    order = sorted(reached - {node_b})
+    order = sorted(reached - {node_b}, key=repr)
     index = {node: position for position, node in enumerate(order)}
     matrix = np.zeros((len(order), len(order)))
-    for resistor in extracted.resistors:
-        if resistor.node_a not in reached:
+    for first, second, ohms in resistors:
+        if first not in reached:
             continue
-        conductance = 1.0 / resistor.ohms
-        ends = [index.get(resistor.node_a), index.get(resistor.node_b)]
+        conductance = 1.0 / ohms
+        ends = [index.get(first), index.get(second)]
         for this, that in (ends, ends[::-1]):
             if this is not None:
                 matrix[this, this] += conductance
@@ -281,10 +287,10 @@ def resistance(extracted, node_a, node_b):
     try:
         voltages = np.linalg.solve(matrix, current)
     except np.linalg.LinAlgError:
-        raise BuildError(f"{extracted.path}: singular wiring network between {node_a} and {node_b}") from None
+        raise BuildError(f"{label}: singular wiring network") from None
     ohms = float(voltages[index[node_a]])
     if not math.isfinite(ohms) or ohms < 0:
-        raise BuildError(f"{extracted.path}: no sound resistance between {node_a} and {node_b}, got {ohms}")
+        raise BuildError(f"{label}: no sound resistance, got {ohms}")
     return ohms
 
 

@@ -14,9 +14,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from buildcml import kit
+from buildcml import kit, parasitics
 from buildcml.errors import BuildError
 
 TOLERANCE = 0.001
@@ -288,43 +286,6 @@ def network(routes, net, values):
     return [resistor for resistor in merged if resistor[0] != resistor[1]], [joins.find(end) for end in ends], ends
 
 
-def effective_resistance(resistors, node_a, node_b, where):
-    if node_a == node_b:
-        return 0.0
-    neighbours = {}
-    for a, b, _ in resistors:
-        neighbours.setdefault(a, set()).add(b)
-        neighbours.setdefault(b, set()).add(a)
-    reached, frontier = {node_a}, [node_a]
-    while frontier:
-        for neighbour in neighbours.get(frontier.pop(), ()):
-            if neighbour not in reached:
-                reached.add(neighbour)
-                frontier.append(neighbour)
-    if node_b not in reached:
-        raise BuildError(f"{where}: not joined by the drawn wiring")
-
-    order = sorted(reached - {node_b}, key=repr)
-    index = {node: position for position, node in enumerate(order)}
-    matrix = np.zeros((len(order), len(order)))
-    for a, b, ohms in resistors:
-        if a not in reached:
-            continue
-        conductance = 1.0 / ohms
-        for this, that in ((index.get(a), index.get(b)), (index.get(b), index.get(a))):
-            if this is not None:
-                matrix[this, this] += conductance
-                if that is not None:
-                    matrix[this, that] -= conductance
-    current = np.zeros(len(order))
-    current[index[node_a]] = 1.0
-    try:
-        voltages = np.linalg.solve(matrix, current)
-    except np.linalg.LinAlgError:
-        raise BuildError(f"{where}: singular wiring network") from None
-    return float(voltages[index[node_a]])
-
-
 def node_resistance(routes, net, values):
     """Largest drawn resistance between two device terminals of a net, and the two terminals."""
     resistors, nodes, names = network(routes, net, values)
@@ -332,8 +293,8 @@ def node_resistance(routes, net, values):
         raise BuildError(f"{routes.path}: {net} has {len(nodes)} device terminal, too few for a path")
     worst = None
     for (node_a, name_a), (node_b, name_b) in itertools.combinations(zip(nodes, names), 2):
-        where = f"{routes.path}: {net} from {name_a[1]}.{name_a[2]} to {name_b[1]}.{name_b[2]}"
-        ohms = effective_resistance(resistors, node_a, node_b, where)
+        label = f"{routes.path}: {net} at {name_a[1]}.{name_a[2]} and {name_b[1]}.{name_b[2]}"
+        ohms = parasitics.network_resistance(resistors, node_a, node_b, label)
         if worst is None or ohms > worst[0]:
             worst = (ohms, f"{name_a[1]}.{name_a[2]}", f"{name_b[1]}.{name_b[2]}")
     return worst
