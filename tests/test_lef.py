@@ -2,6 +2,7 @@
 # test_lef.py                 LEF writer checks
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -123,32 +124,20 @@ def test_committed_signal_pins_sit_on_the_metal2_tracks(path):
     assert lef.track_faults(lef.read_macro(path)) == []
 
 
-def moved_pin(tmp_path, shift, pin="A"):
-    source = Path(__file__).resolve().parents[1] / "lef" / "cml_buf_x1.lef"
-    lines, inside = [], None
-    for line in source.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            inside = words[1]
-        if inside == pin and words[:1] == ["RECT"]:
-            x1, y1, x2, y2 = (float(value) for value in words[1:5])
-            line = f"        RECT {x1 + shift:.3f} {y1:.3f} {x2 + shift:.3f} {y2:.3f} ;"
-        if words[:1] == ["END"] and words[1:] == [inside]:
-            inside = None
-        lines.append(line)
-    path = tmp_path / "cml_buf_x1.lef"
-    path.write_text("\n".join(lines) + "\n")
-    return lef.read_macro(path)
+def moved_pin(shift, pin="A"):
+    macro = lef.read_macro(Path(__file__).resolve().parents[1] / "lef" / "cml_buf_x1.lef")
+    shapes = tuple((layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in macro.pins[pin])
+    return dataclasses.replace(macro, pins={**macro.pins, pin: shapes})
 
 
 @pytest.mark.parametrize("shift", [0.01, -0.01])
-def test_a_pin_just_off_its_track_fails(tmp_path, shift):
-    faults = lef.track_faults(moved_pin(tmp_path, shift))
+def test_a_pin_just_off_its_track_fails(shift):
+    faults = lef.track_faults(moved_pin(shift))
     assert len(faults) == 1 and "cml_buf_x1/A" in faults[0]
 
 
-def test_a_pin_moved_by_a_whole_pitch_stays_on_a_track(tmp_path):
-    assert lef.track_faults(moved_pin(tmp_path, 0.48)) == []
+def test_a_pin_moved_by_a_whole_pitch_stays_on_a_track():
+    assert lef.track_faults(moved_pin(0.48)) == []
 
 
 def test_a_signal_pin_without_metal2_fails(tmp_path):

@@ -2,6 +2,7 @@
 # test_parasitics.py          extracted wiring and stage figure checks
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -317,28 +318,16 @@ def test_joining_wire():
     assert parasitics.joining_wire_length(mirrored, "Y_N", "A_N") == pytest.approx(1.2 + 4.0)
 
 
-def test_joining_wire_is_never_shorter_than_the_bridge(tmp_path):
-    # pins 0.24 apart across the edge still take a 0.48 um Metal3 bridge
-    text = case("stage.lef").read_text()
-    near = tmp_path / "near.lef"
+def test_joining_wire_is_never_shorter_than_the_bridge():
+    # Y moved to 0.24 um from A across the edge, on A's row, still takes a 0.48 um Metal3 bridge
     macro = lef.read_macro(case("stage.lef"))
-    out_x, out_y = parasitics.pin_centre(macro, "Y")
     in_x, in_y = parasitics.pin_centre(macro, "A")
-    shift = in_x + macro.size[0] - out_x - 0.24
-    assert shift > 0 and in_y != out_y
-    lines = []
-    pin = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            pin = words[1]
-        if pin == "Y" and words[:1] == ["RECT"]:
-            x1, y1, x2, y2 = (float(value) for value in words[1:5])
-            line = f"        RECT {x1 + shift:.3f} {in_y - (y2 - y1) / 2:.3f} {x2 + shift:.3f} {in_y + (y2 - y1) / 2:.3f} ;"
-        lines.append(line)
-    near.write_text("\n".join(lines) + "\n")
-    moved = lef.read_macro(near)
-    assert parasitics.joining_wire_length(moved, "Y", "A") == pytest.approx(parasitics.LEAST_BRIDGE)
+    out_x, out_y = parasitics.pin_centre(macro, "Y")
+    dx, dy = in_x + macro.size[0] - 0.24 - out_x, in_y - out_y
+    moved = tuple((layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy) for layer, x1, y1, x2, y2 in macro.pins["Y"])
+    near = dataclasses.replace(macro, pins={**macro.pins, "Y": moved})
+    assert parasitics.joining_wire_length(near, "Y", "A") == pytest.approx(parasitics.LEAST_BRIDGE)
+    assert parasitics.joining_wire_length(macro, "Y", "A") > parasitics.LEAST_BRIDGE
 
 
 @pytest.mark.parametrize("output, input_pin", [("VCC", "A"), ("Y", "VEE"), ("Q", "A")])
