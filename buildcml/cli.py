@@ -226,13 +226,8 @@ def _sim(args):
 
 
 def gate_wiring(args, extracted, macro):
-    """Stage-path wiring of every input and its internal nodes, from the extraction and the drawing."""
-    from buildcml import fanout, kit, lef, parasitics, routes
-    netlist = parasitics.read_extracted(extracted)
-    drawn = routes.read_routes(Path(args.routes) / args.cell / "routes.json")
-    figures = fanout.gate_stage_figures(args.cell, netlist, lef.read_macro(macro), kit.tech_lef())
-    figures.update(fanout.internal_node_figures(args.cell, netlist, drawn, routes.typical_resistances()))
-    return figures
+    from buildcml import fanout, kit
+    return fanout.gate_wiring(args.cell, extracted, macro, kit.tech_lef(), Path(args.routes) / args.cell / "routes.json")
 
 
 def print_wiring_table(cell, figures):

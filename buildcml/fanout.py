@@ -486,6 +486,14 @@ def gate_stage_figures(cell, extracted, macro, tech_lef):
     return figures
 
 
+def gate_wiring(cell, extracted, macro_path, tech_lef, routes_path):
+    """Stage-path wiring of every input and its internal nodes, from the extraction and the drawing."""
+    netlist = parasitics.read_extracted(extracted)
+    figures = gate_stage_figures(cell, netlist, lef.read_macro(macro_path), tech_lef)
+    figures.update(internal_node_figures(cell, netlist, routes.read_routes(routes_path), routes.typical_resistances()))
+    return figures
+
+
 def gate_ratios(cell, figures, laid="extracted", drawn="schematic"):
     """Delay ratio of each input at FO1 and FO2, and the worst over the inputs."""
     found = {}
