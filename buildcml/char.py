@@ -38,6 +38,11 @@ START   = 20e-12     # first input edge begins
 SETTLE  = 160e-12    # each edge is followed by this much settling
 STEP    = 0.25e-12
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# The operating points are solved at a tenth of the tables' relative
+# tolerance. At 1e-3 the slow-corner point of cml_aoi21 with B alone high
+# went to NaN inside an rppd model during gmin stepping and never converged.
+OPERATING_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 TIME_LIMIT = 1800    # seconds for one ngspice process
 
 
@@ -168,7 +173,7 @@ def operating_deck(cell, extracted, corner):
     for pin in names:
         for port in (pin, f"{pin}_N"):
             lines.append(f"v{node(port)} {node(port)} 0 {corner.vcc:g}")
-    lines += [f".option {OPTIONS}", "", ".control"]
+    lines += [f".option {OPERATING_OPTIONS}", "", ".control"]
 
     prints = []
     for index, vector in enumerate(vectors):
