@@ -12,7 +12,7 @@ CELLS    := cml_buf_x1 cml_and2 cml_aoi21 cml_bias cml_tap cml_obuf
 BLOCKS   := cml_ring17
 STICKS   := $(addprefix cells/,$(addsuffix .stick,$(CELLS)))
 
-.PHONY: library venv pex-venv netlists gds lef blocks benches models views test signoff check clean
+.PHONY: library venv pex-venv netlists gds lef blocks benches models views wide-space test signoff check clean
 
 # each step of make check prints its time, for doc/ci_budget.rst
 TIMED    = @sh -c 'start=$$(date +%s); "$$@"; result=$$?; echo "step $$0: $$(( $$(date +%s) - start )) s, exit $$result"; exit $$result'
@@ -78,6 +78,12 @@ views: library models
 # Checks
 # ---------------------------------------------------------------------------
 
+# The kit's wide-line spacing rules without shielding, on every cell and
+# block. signoff's DRC runs them shielded, which lets a wide shape's own edge
+# hide a line drawn closer than the rule.
+wide-space: venv
+	$(BUILDCML) wide-space $(addprefix build/gds/,$(addsuffix .gds,$(CELLS) $(BLOCKS)))
+
 test: venv
 	$(BIN)/python -m pytest -q tests
 
@@ -86,6 +92,7 @@ signoff: library models
 
 check:
 	$(TIMED) library $(MAKE) --no-print-directory library
+	$(TIMED) wide-space $(MAKE) --no-print-directory wide-space
 	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) tests $(MAKE) --no-print-directory test
 	$(TIMED) signoff signoff run signoff/cml.toml

@@ -43,6 +43,11 @@ def _lvs(args):
     return lvs.run(args.cell, gds_dir=args.gds, netlist_dir=args.netlists)
 
 
+def _wide_space(args):
+    from buildcml import wide_space
+    return wide_space.check(args.files)
+
+
 # ---------------------------------------------------------------------------
 # sim
 # ---------------------------------------------------------------------------
@@ -562,6 +567,10 @@ def main(argv=None):
     lvs.add_argument("--gds", default="build/gds")
     lvs.add_argument("--netlists", default="netlists")
     lvs.set_defaults(run=_lvs)
+
+    wide = commands.add_parser("wide-space", help="the kit's wide-line spacing rules, unshielded, on GDS files")
+    wide.add_argument("files", nargs="+")
+    wide.set_defaults(run=_wide_space)
 
     sim = commands.add_parser("sim", help="FO1 and FO2 stage bench on the extracted or schematic netlist, "
                                           "each input of a gate in turn")

@@ -37,6 +37,10 @@ def lvs_script(name=KIT_NAME):
     return klayout_path(name) / "tech" / "lvs" / "run_lvs.py"
 
 
+def drc_rules(name=KIT_NAME):
+    return klayout_path(name) / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
 def model_dir(name=KIT_NAME):
     return kit_dir(name) / "libs.tech" / "ngspice" / "models"
 

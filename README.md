@@ -103,8 +103,8 @@ The cell frame is given in `doc/cell_frame.rst`, the stick file format in
 in `doc/obuf.rst`, the series gates and their stage paths in
 `doc/gates.rst`, the ring bench and mode sweep in `doc/ring.rst`, the
 Liberty and Verilog views in `doc/characterisation.rst`, the gate-delay
-estimate and CMOS context rings in `doc/studies.rst` and the design review in
-`doc/design_review.rst`.
+estimate and CMOS context rings in `doc/studies.rst`, the design review in
+`doc/design_review.rst` and the known issues in `doc/known_issues.rst`.
 
 Blocks use the gates through the views below. Each gate pin takes VCC as its
 related power pin and a pseudo-ground at the gate's own low level as its
@@ -138,7 +138,7 @@ Three commands build and check the library.
 |----------------|---------------------------------------------------------------|
 | `make library` | sets up `.venv`, writes every netlist, GDS and LEF under `build/`, cml_ring17 included |
 | `make models`  | characterises the gates into `build/lib/` and writes the Verilog models into `build/verilog/`, after `make library` |
-| `make check`   | builds the library and its models, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
+| `make check`   | builds the library, runs `make wide-space` on it, builds its models, runs the unit tests, then the whole `signoff run signoff/cml.toml` |
 
 `make views` copies the rebuilt netlists, LEF, bench decks, Liberty and
 Verilog over the committed ones in `netlists/`, `lef/`, `benches/`, `lib/`
@@ -153,6 +153,7 @@ The `buildcml` command holds the steps.
 | `buildcml netlist cml_buf_x1`             | `netlists/cml_buf_x1.spice` from the Hdl21 module |
 | `buildcml lef cml_buf_x1`                 | `lef/cml_buf_x1.lef` and `lef/cml_site.lef` from the GDS |
 | `buildcml lvs cml_buf_x1`                 | the kit's KLayout LVS on the GDS against the netlist, a design aid |
+| `buildcml wide-space build/gds/cml_and2.gds` | the kit's wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) without shielding; exits 1 on any fault, and `make wide-space` runs it on every cell and cml_ring17 |
 | `buildcml sim cml_buf_x1 --corner typ`    | FO1 and FO2 stage bench on the netlist of `signoff extract`, against the schematic; a gate runs each input in turn and prints its stage wiring and the extracted capacitance and drawn resistance of its internal nodes, and `--pex klayout-pex` compares a klayout-pex extraction |
 | `buildcml bench`                          | `benches/headroom.sp`, `swing.sp`, `bias.sp`, `tap.sp` and `obuf.sp` from the schematic netlists |
 | `buildcml char`                           | `build/lib/cml_CORNER.lib` at typ, slow and fast, from ngspice on the netlists of `signoff extract` |
