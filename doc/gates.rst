@@ -105,8 +105,8 @@ two 9.46 µm bleeds rk and rk1 stand in the strip beside the level-1 column.
 ====================
 
 Each input's FO1 delay, extracted with the joining wire over the
-schematic's, is given below, from ``buildcml sim CELL`` on commit 54e8f41
-(cml_aoi21) and ff2a160 (cml_and2, the same layout). The budget of the cell
+schematic's, is given below, from ``buildcml sim CELL`` on commit 747910b.
+The budget of the cell
 frame is 1.25 on every input, and no input meets it.
 
 =========  =====  ===========  ===========  =======  ===========  ============
@@ -116,8 +116,8 @@ Cell       Input  Schematic    Extracted    Ratio    FO2          Before the
 cml_and2   A      2.554 ps     3.346 ps     1.310    5.176 ps     1.357
 cml_and2   B      4.146 ps     6.086 ps     1.468    6.707 ps     1.534
 cml_aoi21  B      2.562 ps     3.856 ps     1.505    5.300 ps     1.566
-cml_aoi21  A1     4.158 ps     6.694 ps     1.610    7.418 ps     1.668
-cml_aoi21  A2     6.805 ps     11.257 ps    1.654    11.713 ps    1.750
+cml_aoi21  A1     4.158 ps     6.691 ps     1.609    7.415 ps     1.668
+cml_aoi21  A2     6.805 ps     11.251 ps    1.653    11.708 ps    1.750
 =========  =====  ===========  ===========  =======  ===========  ============
 
 The figures before the redraw come from the layouts of commit 6b65bfe,
@@ -132,8 +132,8 @@ capacitance (coupling counted once) and the drawn resistance (budget 10 Ω).
 Cell       Input  Stage node   Pair        Pin to load
                   wiring       mismatch
 =========  =====  ===========  ==========  ===========
-cml_and2   A      6.76 fF      11.6%       7.90 Ω
-cml_and2   B      4.72 fF      15.8%       7.90 Ω
+cml_and2   A      6.75 fF      11.6%       7.90 Ω
+cml_and2   B      4.72 fF      15.7%       7.90 Ω
 cml_aoi21  B      8.80 fF      14.5%       7.93 Ω
 cml_aoi21  A1     7.91 fF      12.7%       7.93 Ω
 cml_aoi21  A2     5.60 fF      12.6%       7.93 Ω
@@ -148,10 +148,10 @@ cml_and2   b2n     3.72 fF      7.88 Ω
 cml_and2   t2      6.79 fF      2.11 Ω
 cml_and2   c1      2.35 fF      3.31 Ω
 cml_aoi21  t1      6.46 fF      5.13 Ω
-cml_aoi21  a1s     4.40 fF      6.24 Ω
+cml_aoi21  a1s     4.35 fF      6.24 Ω
 cml_aoi21  a1sn    4.38 fF      10.00 Ω
-cml_aoi21  t2      5.96 fF      5.13 Ω
-cml_aoi21  c1      3.85 fF      4.53 Ω
+cml_aoi21  t2      5.97 fF      5.13 Ω
+cml_aoi21  c1      3.83 fF      4.53 Ω
 cml_aoi21  fa2     2.45 fF      3.62 Ω
 cml_aoi21  fa2n    2.46 fF      3.62 Ω
 cml_aoi21  a2s     3.26 fF      6.06 Ω

@@ -130,7 +130,7 @@ of the buffer are unchanged, and no power is measured there.
 
 The figures at the three corners are given in the table below, from the
 extracted column, with the schematic's worst FO1 delay for comparison. They
-come from ``buildcml sim CELL --corner CORNER`` on commit 54e8f41, with the
+come from ``buildcml sim CELL --corner CORNER`` on commit 747910b, with the
 layouts redrawn to the stage-path budget. The swing is the smaller of Y and
 Y_N at FO1, and the power is that at FO1.
 
@@ -141,17 +141,17 @@ Cell       Input  Corner  Schematic   FO1       FO2       Swing     Power
 cml_and2   A      typ     2.55 ps     3.35 ps   5.18 ps   293 mV    13.6 mW
 cml_and2   B      typ     4.15 ps     6.09 ps   6.71 ps   293 mV    13.6 mW
 cml_aoi21  A1     typ     4.16 ps     6.69 ps   7.42 ps   284 mV    25.5 mW
-cml_aoi21  A2     typ     6.80 ps     11.26 ps  11.71 ps  284 mV    25.5 mW
+cml_aoi21  A2     typ     6.80 ps     11.25 ps  11.71 ps  284 mV    25.5 mW
 cml_aoi21  B      typ     2.56 ps     3.86 ps   5.30 ps   288 mV    25.5 mW
-cml_and2   A      slow    3.26 ps     4.18 ps   6.30 ps   307 mV    12.5 mW
+cml_and2   A      slow    3.26 ps     4.18 ps   6.29 ps   307 mV    12.5 mW
 cml_and2   B      slow    5.34 ps     7.34 ps   8.08 ps   307 mV    12.5 mW
-cml_aoi21  A1     slow    5.53 ps     8.45 ps   9.35 ps   295 mV    22.9 mW
-cml_aoi21  A2     slow    8.66 ps     13.53 ps  14.12 ps  294 mV    22.9 mW
-cml_aoi21  B      slow    3.22 ps     4.77 ps   6.42 ps   301 mV    23.0 mW
+cml_aoi21  A1     slow    5.53 ps     8.44 ps   9.35 ps   295 mV    22.9 mW
+cml_aoi21  A2     slow    8.66 ps     13.53 ps  14.11 ps  294 mV    22.9 mW
+cml_aoi21  B      slow    3.22 ps     4.77 ps   6.41 ps   301 mV    23.0 mW
 cml_and2   A      fast    2.08 ps     2.79 ps   4.39 ps   275 mV    15.0 mW
 cml_and2   B      fast    3.32 ps     5.30 ps   5.83 ps   275 mV    15.0 mW
-cml_aoi21  A1     fast    3.24 ps     5.47 ps   6.08 ps   267 mV    28.8 mW
-cml_aoi21  A2     fast    5.43 ps     9.53 ps   9.90 ps   266 mV    28.8 mW
+cml_aoi21  A1     fast    3.23 ps     5.47 ps   6.08 ps   267 mV    28.8 mW
+cml_aoi21  A2     fast    5.43 ps     9.52 ps   9.90 ps   266 mV    28.8 mW
 cml_aoi21  B      fast    2.04 ps     3.29 ps   4.47 ps   270 mV    28.7 mW
 =========  =====  ======  ==========  ========  ========  ========  ========
 
@@ -170,7 +170,7 @@ signoff runs the gate bench as the ``stage_and2`` and ``stage_aoi21``
 benches at typ (``buildcml sim CELL --signoff``), and holds the worst FO1
 delay ratio over the inputs of each gate to the budget of 1.25 in the rows
 delay_ratio_and2 and delay_ratio_aoi21. Both miss after the redraw (1.468
-and 1.654) and stand in ``signoff/pending`` with their figures.
+and 1.653) and stand in ``signoff/pending`` with their figures.
 
 4a. Stage-path wiring of the gates
 ==================================

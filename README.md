@@ -79,10 +79,10 @@ below.
 | VEE       | supply    | Metal1, TopMetal1 | bottom rail, substrate     |
 
 The stage-path figures of cml_buf_x1 follow. They come from `buildcml sim
-cml_buf_x1` at typ (3.950 V, 27 °C) on commit 54e8f41, the code of the
+cml_buf_x1` at typ (3.950 V, 27 °C) on commit 747910b, the code of the
 `stage` bench of `signoff run signoff/cml.toml`, on the netlist that
 `signoff extract` writes with wiring R and C; the exchanged ratio comes from
-that bench in the signoff run of commit c356572. The joining wire counts its
+that bench in the signoff run of the same commit. The joining wire counts its
 Metal3 bridge and two Via2, and the bench is described in
 `doc/stage_bench.rst`.
 
@@ -93,7 +93,7 @@ Metal3 bridge and two Via2, and the bench is described in
 | FO1 delay ratio, every joint exchanged   | 1.326      | ≤ 1.25, not met |
 | FO2 stage delay, extracted / schematic   | 3.896 / 3.890 ps | |
 | Wiring on a stage node, Y / Y_N          | 3.690 / 3.688 fF | ≤ 3.7 fF |
-| Difference between the two nodes         | 0.08%      | ≤ 10%    |
+| Difference between the two nodes         | 0.07%      | ≤ 10%    |
 | Pin to load resistor, Y / Y_N            | 7.78 / 7.77 Ω | ≤ 10 Ω |
 | In series with RE, worse of the two      | 9.13 Ω     | ≤ 2 Ω, not met |
 | Output swing, FO1                        | 297 to 299 mV |       |
