@@ -155,6 +155,13 @@ def test_metaln_at_the_space(layer):
     assert found(*metaln_pair(layer, 0.40, 0.24)) == []
 
 
+@pytest.mark.parametrize("layer", ["M2", "M3", "M4", "M5"])
+def test_metaln_wide_rule(layer):
+    block = (layer, (0, 0, 10.01, 12.0))
+    assert found(block, (layer, (10.605, 0, 10.905, 10.5))) == [(f"{layer}.f", (10.3075, middle(10.5, 0.595, 0.6)))]
+    assert found(block, (layer, (10.61, 0, 10.91, 10.5))) == []
+
+
 def test_metal2_line_at_the_width_is_not_wide():
     assert found(*metaln_pair("M2", 0.39, 0.235)) == []
 
