@@ -12,7 +12,37 @@ have two, so each run is counted in core-seconds (user plus system time) as
 well as in wall time. Each step of ``make check`` prints its own time, and
 ``.ci/run`` prints the time of the environments.
 
-1. Run on two cores with the redrawn gates
+1. Run with the wide-line spacing check
+=======================================
+
+The times below come from two runs of ``.ci/run`` on fresh clones of
+commit a9d64d8, which adds ``make wide-space`` after the library step and
+solves the characteriser's operating points at reltol 1e-4. Both were
+started as ``HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c CORES
+bash .ci/run`` at the same time on an AMD EPYC host, one on cores 6 and 7
+and one on cores 0 to 5. Both exited 0 with ``SIGNOFF OPEN``. The same
+steps took less than half the time of section 2 on this host, so these runs
+are not compared step by step with the earlier sections.
+
+=====================================================  ==========  ==========
+Step                                                   2 cores     6 cores
+=====================================================  ==========  ==========
+Environments (``.venv`` and ``.venv-pex``)             49 s        49 s
+Library, with cml_ring17 placed, routed and merged     22 s        22 s
+``make wide-space``, seven layouts                     0 s         0 s
+Models: ``buildcml char`` and ``buildcml verilog``     177 s       76 s
+Unit tests (809 passed, 2 expected failures)           131 s       127 s
+``signoff run``, whole                                 1306 s      480 s
+Total                                                  28 min 5 s  12 min 33 s
+Core-seconds (user plus system)                        3,118       2,832
+=====================================================  ==========  ==========
+
+The step timer counts whole seconds, and the wide-line spacing check of all
+seven layouts took 0.55 s in a separate run. Within the two-core ``signoff
+run`` the spec group took 1175 s, the logic check 480 s, the arcs check
+452 s and the four planted faults 131 s, side by side.
+
+2. Run on two cores with the redrawn gates
 ==========================================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
@@ -41,7 +71,7 @@ decks of the arcs check reach their operating point only by true gmin
 stepping; one of them timed out at ten minutes in an earlier CI run, so the
 configuration sets ``patience = 3``.
 
-2. Run with cml_obuf and cml_ring17
+3. Run with cml_obuf and cml_ring17
 ===================================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
@@ -67,7 +97,7 @@ the loaded machine, because each run now holds cml_obuf and its DC blocks
 beside the three gates and cml_bias in two copies. The four planted faults
 took 191 s and abutment of the six row cells 114 s.
 
-3. Ring and studies on two cores
+4. Ring and studies on two cores
 ================================
 
 Each new bench was run alone with ``taskset -c 0,1 signoff sim
@@ -88,20 +118,20 @@ obuf        three corners                   13 s        18
 Placing, routing and merging cml_ring17 (``buildcml block cml_ring17``)
 takes about 5 s of one core.
 
-4. Projection to two cores
+5. Projection to two cores
 ==========================
 
 The five-cell run of *buildcml architecture*, section 11, kept two cores
 89% busy (4,480 core-seconds in 42 minutes under ``taskset -c 0,1``). At
-that packing the 6,810 core-seconds of section 1 need about 64 minutes on
+that packing the 6,810 core-seconds of section 3 need about 64 minutes on
 two cores, over the 60-minute bound. That landing was not run whole on two
 cores. The headroom bench's growth with cml_obuf (about 1,560 core-seconds
 more) is the largest part of the rise, and the mode sweep the next. The
-whole run of section 1 packed the two cores a little better (88%) and took
-fewer core-seconds on two cores than the eight-core run of section 2, and so
+whole run of section 2 packed the two cores a little better (88%) and took
+fewer core-seconds on two cores than the eight-core run of section 3, and so
 ended within the bound.
 
-5. Earlier run on two cores
+6. Earlier run on two cores
 ===========================
 
 The times below come from one run of ``.ci/run`` on a fresh clone of commit
@@ -142,12 +172,16 @@ A run of commit cfc1483, which lacks only one unit test and a docstring of
 7fb2d1c, took 15 min 1 s on all eight cores, with the models step at 108 s
 and ``signoff run`` at 551 s.
 
-6. Margin
+7. Margin
 =========
 
-The ring, its studies and cml_obuf have taken the margin that the earlier
-run left: the run of section 1 ended 78 s under the bound, and the routed
-block is still to come. The characterisation and signoff's arcs
+On the Intel Xeon host of section 2 the whole run on two cores ended 78 s
+under the bound. On the AMD EPYC host of section 1 it ended after 28 min
+5 s. The host that CI runs on is not known here, so the smaller margin is
+the one that counts. What section 1 adds was not timed on the Xeon host: the
+wide-line spacing check (under a second), 36 unit tests (about 6 s on the
+EPYC host) and the operating-point decks at the tighter tolerance. The
+routed block is still to come. The characterisation and signoff's arcs
 and logic checks grow with each cell and corner, so a gate added later is
 timed against this margin. The headroom bench keeps its 0.5 ps step: on the
 schematics at the fast models, 0 °C and 4.029 V, a 0.5 ps step read the
