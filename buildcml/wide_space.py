@@ -10,7 +10,7 @@ import klayout.db as db
 
 from buildcml import kit
 from buildcml.errors import BuildError
-from buildcml.layers import ROUTING
+from buildcml.layers import OTHER, ROUTING
 
 # rule       layer          kit key   excluded from the wide part
 RULES = [
@@ -24,7 +24,7 @@ RULES = [
     ("M4.f",   "Metal4",      "Mn_f",   []),
     ("M5.e",   "Metal5",      "Mn_e",   []),
     ("M5.f",   "Metal5",      "Mn_f",   []),
-    ("TM2.bR", "TopMetal2",   "TM2_bR", [(27, 0)]),
+    ("TM2.bR", "TopMetal2",   "TM2_bR", [OTHER["IND"]]),
 ]
 
 

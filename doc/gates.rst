@@ -106,8 +106,7 @@ two 9.46 µm bleeds rk and rk1 stand in the strip beside the level-1 column.
 
 Each input's FO1 delay, extracted with the joining wire over the
 schematic's, is given below, from ``buildcml sim CELL`` on commit 747910b.
-The budget of the cell
-frame is 1.25 on every input, and no input meets it.
+The budget of the cell frame is 1.25 on every input, and no input meets it.
 
 =========  =====  ===========  ===========  =======  ===========  ============
 Cell       Input  Schematic    Extracted    Ratio    FO2          Before the

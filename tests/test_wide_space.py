@@ -13,13 +13,13 @@ import pytest
 
 from buildcml import wide_space
 from buildcml.errors import BuildError
+from buildcml.layers import OTHER, ROUTING, SHORT
 from buildcml.stick import compile as stick_compile
 
 ROOT = Path(__file__).parent.parent
 FAULTS = ROOT / "tests" / "faults"
 
-LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
-          "TM2": (134, 0), "IND": (27, 0)}
+LAYERS = {short: ROUTING[name][0] for short, name in SHORT.items()} | {"IND": OTHER["IND"]}
 
 
 def layout_of(*shapes):
@@ -36,8 +36,9 @@ def found(*shapes):
 
 
 def middle(run, space, limit):
-    """Centre of a fault along a run from 0, by hand: in the Euclidean metric
-    the fault reaches sqrt(limit^2 - space^2) past the end of the run."""
+    """Expected centre of a fault along a run that starts at 0, worked from
+    the geometry: in the Euclidean metric the fault reaches
+    sqrt(limit^2 - space^2) past the end of the run, on the 0.001 um grid."""
     end = round(run + math.sqrt(limit ** 2 - space ** 2), 3)
     return round(end / 2, 4)
 
@@ -53,6 +54,7 @@ def test_kit_values():
     assert (rules["M5.f"].space, rules["M5.f"].width, rules["M5.f"].run) == (0.6, 10.0, 10.0)
     assert rules["M3.e"].layer == (30, 0)
     assert rules["TM2.bR"].exclude == ((27, 0),)
+    assert rules["TM2.bR"].layer == (134, 0)
 
 
 def kit_values():
